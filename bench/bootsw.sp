@@ -29,10 +29,10 @@ Va a_src 0 pwl(0 0.25
 + {100n+13*period-200n} 0.90 {100n+13*period-190n} 1.00)
 Ra a_src a 100
 
-* device under test, B loaded so that the switch carries 6 to 20 uA
+* device under test, B loaded with 1 pF and 6 to 20 uA
 Xdut a b on vdd 0 bootsw
 Rload b 0 50k
-Cload b 0 50f
+Cload b 0 1p
 
 .tran 0.5n {100n+14*period}
 .save v(vdd) v(a) v(b) v(on) v(xdut.gate)

@@ -10,7 +10,11 @@ PERIOD = 1464.84375e-9
 RECORD = 64
 BLOCKER_BIN = 24
 WANTED_BIN = 6
-RECORD_DELAY_CYCLES = 16
+SAMPLE_LEAD = 1e-9
+VG_LEVEL = 0.3
+# the tone plays from the end of the reset flush to the start of the live-input flush
+TONE_FROM_RELEASE = 16
+TONE_BEFORE_DONE = 16
 
 
 class MeasurementError(Exception):
@@ -70,8 +74,8 @@ def notch_frequency(h, sample_rate):
     return (BLOCKER_BIN + nearest.real) * sample_rate / RECORD
 
 
-def take_record(table, vdd):
-    """The input and output records after calibration, and the cycles from reset release to CAL_DONE."""
+def calibration_times(table, vdd):
+    """Reset release and CAL_DONE, with the clock edges of the run."""
     time = table["time"]
     half = vdd / 2
     falls = crossings(time, table["v(clk)"], half, rising=False)
@@ -85,10 +89,17 @@ def take_record(table, vdd):
     done = done[done > release[0]]
     if len(done) == 0:
         raise MeasurementError("CAL_DONE rises only before reset release")
-    cycles = (done[0] - release[0]) / PERIOD
+    return release[0], done[0], falls, rises
+
+
+def take_record(table, vdd):
+    """The input and output records after calibration, and the cycles from reset release to CAL_DONE."""
+    time = table["time"]
+    release, done, falls, rises = calibration_times(table, vdd)
+    cycles = (done - release) / PERIOD
 
     # x[m] is IN at the end of cycle m-1; out[m] is OUT at the end of p1 of cycle m+1
-    start = np.searchsorted(falls, done[0] + RECORD_DELAY_CYCLES * PERIOD)
+    start = np.searchsorted(falls, done)
     if start + RECORD + 3 > len(falls):
         raise MeasurementError("the run ends before the record is complete")
     x_times = falls[start:start + RECORD]
@@ -97,26 +108,53 @@ def take_record(table, vdd):
         after = rises[(rises > falls[m + 1]) & (rises < falls[m + 2])]
         if len(after) != 1:
             raise MeasurementError(f"no single p1 end after clock fall {m + 1}")
-        out_times.append(after[0] - 1e-9)
+        out_times.append(after[0] - SAMPLE_LEAD)
     record_in = np.interp(x_times, time, table["v(in_src)"])
     record_out = np.interp(out_times, time, table["v(out)"])
     return record_in, record_out, cycles
 
 
+def reference_ripple(table, vdd):
+    """Largest peak-to-peak swing of VMID or VG at the ends of p1 or of p2 while the tone plays, in uV."""
+    time = table["time"]
+    release, done, falls, rises = calibration_times(table, vdd)
+    start, end = release + TONE_FROM_RELEASE * PERIOD, done - TONE_BEFORE_DONE * PERIOD
+    worst = 0.0
+    for edges in (rises, falls):
+        times = edges[(edges > start) & (edges < end)] - SAMPLE_LEAD
+        if len(times) < 8:
+            raise MeasurementError(f"only {len(times)} clock edges while the tone plays")
+        for name, level in (("v(vmid)", vdd / 2), ("v(vg)", VG_LEVEL)):
+            samples = np.interp(times, time, table[name])
+            if np.any(np.abs(samples - level) > 0.1):
+                raise MeasurementError(f"{name} is more than 100 mV off its level")
+            worst = max(worst, np.ptp(samples))
+    return 1e6 * worst
+
+
+def response_figures(record_in, record_out):
+    """Notch frequency in Hz and the attenuation at the blocker below the wanted tone in dB."""
+    h = response(record_in, record_out, [WANTED_BIN, BLOCKER_BIN - 1, BLOCKER_BIN, BLOCKER_BIN + 1])
+    notch = notch_frequency(h, 1 / PERIOD)
+    return notch, 20 * math.log10(abs(h[WANTED_BIN]) / abs(h[BLOCKER_BIN]))
+
+
+def trim_code(table, vdd):
+    """Trim code at the end of the run."""
+    return sum(int(table[f"v(trim{bit})"][-1] > vdd / 2) << bit for bit in range(5))
+
+
 def measure(table, vdd):
     record_in, record_out, cycles = take_record(table, vdd)
-    half = vdd / 2
-    h = response(record_in, record_out, [WANTED_BIN, BLOCKER_BIN - 1, BLOCKER_BIN, BLOCKER_BIN + 1])
-    sample_rate = 1 / PERIOD
-    notch = notch_frequency(h, sample_rate)
-    target = 3 * sample_rate / 8
-    code = sum(int(table[f"v(trim{bit})"][-1] > half) << bit for bit in range(5))
+    notch, attenuation = response_figures(record_in, record_out)
+    target = 3 / (8 * PERIOD)
     return {
         "notch_error_pct": 100 * (notch / target - 1),
-        "atten_db": 20 * math.log10(abs(h[WANTED_BIN]) / abs(h[BLOCKER_BIN])),
+        "atten_db": attenuation,
         "cal_cycles": round(cycles),
-        "trim_code": code,
+        "trim_code": trim_code(table, vdd),
         "notch_khz": notch / 1e3,
+        "ref_ripple_uv": reference_ripple(table, vdd),
     }
 
 

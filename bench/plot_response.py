@@ -19,11 +19,12 @@ def main(argv):
     vdd = float(argv[3]) if len(argv) > 3 else 1.2
     table = notchfit.read_table(argv[1])
     record_in, record_out, _ = notchfit.take_record(table, vdd)
-    figures = notchfit.measure(table, vdd)
+    notch, attenuation = notchfit.response_figures(record_in, record_out)
+    code = notchfit.trim_code(table, vdd)
     sample_rate = 1 / notchfit.PERIOD
 
     # ideal response with the coefficient that puts its zero at the measured notch
-    w0 = 2 * math.pi * figures["notch_khz"] * 1e3 / sample_rate
+    w0 = 2 * math.pi * notch / sample_rate
     a = 1 / (1 - 2 * math.cos(w0))
     f = np.linspace(1e3, sample_rate / 2, 2000)
     z = np.exp(-2j * np.pi * f / sample_rate)
@@ -45,7 +46,7 @@ def main(argv):
     right.set_xlabel("frequency (kHz)")
     right.set_ylabel("OUT (dBV)")
     right.grid(True)
-    figure.suptitle(f"notch {figures['notch_khz']:.2f} kHz, {figures['atten_db']:.1f} dB, code {figures['trim_code']}")
+    figure.suptitle(f"notch {notch / 1e3:.2f} kHz, {attenuation:.1f} dB, code {code}")
     figure.tight_layout()
     figure.savefig(argv[2], dpi=80)
     print(f"wrote {argv[2]}")

@@ -22,21 +22,46 @@ mkdir -p "$folder"
   for osdi in "$PDK_ROOT"/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $osdi"; done
 } > "$folder/.spiceinit"
 
-# deck: title, corner models, leaf cells, then the bench with its paths made absolute
+# deck: title, corner models, leaf cells, then the bench with its includes read in and its paths made absolute
 {
   head -n 1 "$root/bench/$bench.sp"
   echo ".lib $models/cornerMOSlv.lib mos_$process"
   echo ".lib $models/cornerCAP.lib cap_$passive"
   echo ".lib $models/cornerRES.lib res_$passive"
   for leaf in ota_fc bias bootsw ratio_array gates; do echo ".include $root/ip/$leaf.sp"; done
-  tail -n +2 "$root/bench/$bench.sp" | sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d'
+  tail -n +2 "$root/bench/$bench.sp" |
+    awk -v dir="$root/bench" '/^\.include [a-z_]+\.inc$/ { while ((getline line < (dir "/" $2)) > 0) print line; next } { print }' |
+    sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d'
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   echo ".end"
 } > "$folder/deck.sp"
 
+# report progress in clock cycles while the simulation runs
+period=1.46484375e-6
 echo "running $bench at $corner in $folder"
 cd "$folder"
-/usr/bin/time -f "cpu_s = %U" ngspice -b deck.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+/usr/bin/time -f "cpu_s = %U" -o cpu.txt ngspice -b deck.sp > run.log 2>&1 &
+job=$!
+ticks=0
+while kill -0 "$job" 2>/dev/null; do
+  sleep 1
+  ticks=$((ticks + 1))
+  [ $((ticks % 30)) -eq 0 ] || continue
+  now=$(tr '\r' '\n' < run.log | grep -o 'Reference value : *[0-9.e+-]*' | tail -n 1 | awk '{print $NF}')
+  [ -n "$now" ] && awk -v t="$now" -v p="$period" 'BEGIN { printf "  cycle %d\n", t / p }'
+done
+status=0
+wait "$job" || status=$?
+if [ "$status" -ne 0 ] || grep -q "Timestep too small" run.log; then
+  tr '\r' '\n' < run.log | tail -n 20
+  exit 1
+fi
 grep -E "^[a-z_0-9]+ += " run.log || true
-tail -n 1 run.log
+
+# CPU of the run and per simulated clock cycle
+cpu=$(awk '{print $3}' cpu.txt)
+end=$(tr '\r' '\n' < run.log | grep -o 'Reference value : *[0-9.e+-]*' | tail -n 1 | awk '{print $NF}')
+awk -v c="$cpu" -v t="${end:-0}" -v p="$period" 'BEGIN {
+  printf "cpu_s = %.1f\ncycles = %.1f\n", c, t / p
+  if (t > 0) printf "cpu_per_cycle_s = %.2f\n", c * p / t }'

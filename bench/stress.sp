@@ -1,5 +1,6 @@
 * Bootstrapped switch stress testbench
 .include ip/bootsw.sp
+.include ip/midboost.sp
 .option method=gear reltol=1e-4
 
 .param period=1464.84375n
@@ -29,8 +30,17 @@ Ra a_src a 200
 Xdut a b on vdd vss bootsw
 Cs b vss 1p
 
+* mid-rail booster at its lightest load, the switch far side pulled 0.25 V below VMID while open
+Vmid vmid 0 {vdd/2}
+Vlow low 0 {vdd/2-0.25}
+Xmid vmid mg on vdd vss midboost
+Cwmid mg vss 20f  $ estimated line wire
+Xmsw vmid mg mfar vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+Cmfar mfar vss 1p
+Rmfar mfar low 100k
+
 .tran 0.2n {100n+7*period}
-.save v(vdd) v(vss) v(a) v(b) v(on) v(xdut.onb_bottom) v(xdut.onb_discharge) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.ctrl) v(xdut.casc)
+.save v(vdd) v(vss) v(a) v(b) v(on) v(vmid) v(mg) v(mfar) v(xdut.onb) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.ctrl) v(xmid.onb) v(xmid.top) v(xmid.bottom) v(xmid.ctrl)
 
 .control
 run
@@ -46,17 +56,17 @@ set worst_vgd = none
 set worst_vds = none
 set worst_vgb = none
 
-* device names, polarities and terminals
-set names = ( xbpn xbpp xdpn xdpp xsw xchg xbot xin xtop xctp xkick xfol xdc xdn xcp )
-set polarities = ( 1 -1 1 -1 1 -1 1 1 -1 -1 1 1 1 1 -1 )
-set drains = ( xdut.onb_bottom xdut.onb_bottom xdut.onb_discharge xdut.onb_discharge a xdut.top xdut.bottom a xdut.gate xdut.ctrl xdut.ctrl xdut.ctrl xdut.gate xdut.casc xdut.casc )
-set gates = ( on on on on xdut.gate xdut.gate xdut.onb_bottom xdut.gate xdut.ctrl on on xdut.gate vdd xdut.onb_discharge xdut.onb_discharge )
-set sources = ( vss vdd vss vdd b vdd vss xdut.bottom xdut.top vdd xdut.bottom xdut.bottom xdut.casc vss vdd )
-set bulks = ( vss vdd vss vdd vss xdut.top vss vss xdut.top vdd vss vss vss vss vdd )
+* device names, polarities and terminals: the switch, then the mid-rail booster and the switch it drives
+set names = ( xinp xinn xsw xpre xbot xin xtop xdis xctp xkick xfol mid.xinp mid.xinn mid.xpre mid.xbot mid.xin mid.xtop mid.xdis mid.xctp mid.xkick mid.xfol mid.switch )
+set polarities = ( -1 1 1 -1 1 1 -1 1 -1 1 1 -1 1 -1 1 1 -1 1 -1 1 1 1 )
+set drains = ( xdut.onb xdut.onb a xdut.top xdut.bottom a xdut.gate xdut.gate xdut.ctrl xdut.ctrl xdut.ctrl xmid.onb xmid.onb xmid.top xmid.bottom vmid mg mg xmid.ctrl xmid.ctrl xmid.ctrl vmid )
+set gates = ( on on xdut.gate xdut.gate xdut.onb xdut.gate xdut.ctrl xdut.ctrl on on xdut.gate on on mg xmid.onb mg xmid.ctrl xmid.ctrl on on mg mg )
+set sources = ( vdd vss b vdd vss xdut.bottom xdut.top xdut.bottom vdd xdut.bottom xdut.bottom vdd vss vdd vss xmid.bottom xmid.top xmid.bottom vdd xmid.bottom xmid.bottom mfar )
+set bulks = ( vdd vss vss xdut.top vss vss xdut.top vss vdd vss vss vdd vss xmid.top vss vss xmid.top vss vdd vss vss vss )
 
 * scan every device over the whole transient
 let i = 1
-while i <= 15
+while i <= 22
   set name = $names[$&i]
   set polarity = $polarities[$&i]
   set nd = $drains[$&i]
@@ -94,8 +104,10 @@ end
 
 * boosted swing for reference
 let boost_max = vecmax(v(xdut.gate))
+let mid_boost_max = vecmax(v(mg))
 echo "worst devices: vgs $worst_vgs, vgd $worst_vgd, vds $worst_vds, vgb $worst_vgb"
 echo "gate_max_v = $&boost_max"
+echo "mid_gate_max_v = $&mid_boost_max"
 echo "vgs_max = $&vgs_max"
 echo "vgd_max = $&vgd_max"
 echo "vds_max = $&vds_max"

@@ -1,5 +1,5 @@
 * All-pass core stage
-.subckt apcore X X2 YD Y VG P1 P1E P2 T0 T1 T2 T3 T4 VBP VBPC VBNC VBN VDD VSS
+.subckt apcore X X2 YD Y VG P1 P1E P2 T0B T1B T2B T3B T4B VBP VBPC VBNC VBN VDD VSS
 XOTA VG SUM Y VBP VBPC VBNC VBN VDD VSS ota_fc
 XARR SUM CA CB TP0 TP1 TP2 TP3 TP4 VSS ratio_array
 
@@ -14,11 +14,11 @@ XSCAY YD CA P2 VDD VSS bootsw
 XSCBY Y CB P2 VDD VSS bootsw
 
 * trim bits: top plates on the summing node (on) or VG (off); 1u switches keep their junctions small against 6 fF units
-XINV0 T0 T0B VDD VSS inv
-XINV1 T1 T1B VDD VSS inv
-XINV2 T2 T2B VDD VSS inv
-XINV3 T3 T3B VDD VSS inv
-XINV4 T4 T4B VDD VSS inv
+XINV0 T0B T0 VDD VSS inv
+XINV1 T1B T1 VDD VSS inv
+XINV2 T2B T2 VDD VSS inv
+XINV3 T3B T3 VDD VSS inv
+XINV4 T4B T4 VDD VSS inv
 XMON0 TP0 T0 SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMOF0 TP0 T0B VG VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMON1 TP1 T1 SUM VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u

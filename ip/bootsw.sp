@@ -2,36 +2,32 @@
 
 .subckt bootsw A B ON VDD VSS
 
-* skewed enable complements
-* Keep bottom grounded until the gate has charged and release the discharge path first at turn-on.
-* At turn-off ground bottom first and start the gate discharge later, so the boosted nodes never undershoot.
-XBPN onb_bottom ON VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, delays the release of bottom
-XBPP onb_bottom ON VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ fast, grounds bottom first at turn-off
-XDPN onb_discharge ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ fast, releases the discharge at turn-on
-XDPP onb_discharge ON VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, delays the discharge at turn-off
+* enable inverter
+* The slow falling edge of onb keeps the bottom plate grounded while the gate charges at turn-on.
+XINP onb ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ fast rise, grounds bottom before ctrl rises at turn-off
+XINN onb ON VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, with XCON gives a fall of about 1.5 ns
+XCON onb VSS cap_cmim w=3u l=3u  $ 13.5 fF, sets the fall and swamps the Miller kick of XINN
 
 * main switch
-XSW A gate B VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 1.2 kOhm at ss_cold and 0.8 V, small for low injection
+XSW A gate B VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 1.34 kOhm at ss_cold and 0.8 V
 
 * boost capacitor, precharged to VDD while off
-XCB top bottom cap_cmim w=9u l=9u  $ 123 fF, about ten times the gate node
-XCHG top gate VDD top sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ recharges top within a few ns
-XBOT bottom onb_bottom VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds bottom while the gate draws its charge
+XCB top bottom cap_cmim w=8u l=8u  $ 96 fF, about ten times the gate node
+XPRE top gate VDD top sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ recharges top within the off phase and feeds the first part of the gate charge
+XBOT bottom onb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ holds bottom while the gate draws its charge
 
-* boost path, the gate follows A
-XIN A gate bottom VSS sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long and weak so the boost rises over a few ns and B keeps up
-XTOP gate ctrl top top sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ charges the gate node quickly
+* boost path
+XIN A gate bottom VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, the boost follows A over a few ns so B keeps up
+XTOP gate ctrl top top sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ charges the gate well before onb releases bottom
 
-* control of the top switch, held one VDD below top
-XCTP ctrl ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small, only a gate node to lift
-XKICK ctrl ON bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ starts the boost from bottom
-XFOL ctrl gate bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeps ctrl at A once boosted
+* gate discharge into the bottom plate
+* Discharge into bottom rather than VSS, so no device sees more than the capacitor voltage.
+XDIS gate ctrl bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ empties the gate in about 1 ns
 
-* cascoded gate discharge
-* Hold casc at VDD while on, so the cascode sees at most VIN across it instead of floating one threshold below VDD.
-XDC gate VDD casc VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ keeps VDS below VDD on the lower device
-XDN casc onb_discharge VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ matched to the cascode
-XCP casc onb_discharge VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ small, only holds casc at VDD
+* control of the top switch, one VDD below top while on
+XCTP ctrl ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ must overcome XFOL at turn-off
+XKICK ctrl ON bottom VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pulls ctrl down ahead of onb at turn-on
+XFOL ctrl gate bottom VSS sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak hold, keeps ctrl at bottom when A is too high for XKICK
 
 * estimated wire loads
 Cwgate gate VSS 2f

@@ -1,116 +1,143 @@
 * Two-phase clock generator with mod-3 rotation
 
-* slow inverter pair used as a delay; long channels set the delay without RC parts
-.subckt clkdly A Y VDD VSS lenp=3u lenn=6u
-XP1 N A VDD VDD sg13_lv_pmos w=0.3u l={lenp} ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u  $ long L sets the delay, which grows as L squared
-XN1 N A VSS VSS sg13_lv_nmos w=0.3u l={lenn} ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u  $ twice the PMOS L to balance the edges
-XP2 Y N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u  $ short second stage squares the slow edge
-XN2 Y N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u  $ as XP2
-.ends clkdly
+.subckt clkinv A Y VDD VSS wp=1.2u wn=0.6u
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+.ends clkinv
 
-* clocked inverter latch, open while C is high; holds on its own node for one phase
-.subckt clklatch D Q QB C CB VDD VSS
-XMP1 N1 D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-XMP2 QB CB N1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.18p as=0.18p pd=1.8u ps=1.8u
-XMN2 QB C N2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XMN1 N2 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XI QB Q VDD VSS inv
-.ends clklatch
+.subckt clknor A B Y VDD VSS wp=2.4u wn=0.6u
+XPA mid A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+XPB Y B mid VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+.ends clknor
+
+.subckt clknand A B Y VDD VSS wp=0.6u wn=0.6u
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+XNA Y A mid VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+XNB mid B VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+.ends clknand
+
+.subckt tgate A Y C CB VDD VSS wp=0.6u wn=0.3u
+XN Y C A VSS sg13_lv_nmos w={wn} l=0.13u ng=1 ad={0.34u*wn} as={0.34u*wn} pd={2*wn+0.68u} ps={2*wn+0.68u}  $ set per instance
+XP Y CB A VDD sg13_lv_pmos w={wp} l=0.13u ng=1 ad={0.34u*wp} as={0.34u*wp} pd={2*wp+0.68u} ps={2*wp+0.68u}  $ set per instance
+.ends tgate
 
 .subckt clkgen CLK P1 P1E P2 P2E XS_F0 XS_F1 XS_F2 XS_FE0 XS_FE1 XS_FE2
 + YD_S0 YD_S1 YD_S2 YD_SE0 YD_SE1 YD_SE2 YD_F0 YD_F1 YD_F2 YD_FE0 YD_FE1 YD_FE2 VDD VSS
 
-* input buffer
-XIC1 CLK CLKB VDD VSS inv
-XIC2 CLKB CLKI VDD VSS inv
+* Every edge of the block follows one of three events after a CLK edge: the CLK edge itself (early phase
+* falls), dly1 (late phase falls) and dly2 (new phase rises). Each delay is an RC squared by an inverter.
 
-* nonoverlap: each early phase waits until the other late phase has fallen and passed a delay
-XNO1 CLKI P2D P1ER VDD VSS nor2
-XNO2 CLKB P1D P2ER VDD VSS nor2
-XDG1 P1 P1D VDD VSS clkdly lenp=7u lenn=14u
-XDG2 P2 P2D VDD VSS clkdly lenp=7u lenn=14u
+* delay the CLK edge by the early lead
+XR1 CLK ramp1 VSS rppd w=0.5u l=105u  $ 55 kOhm, about 3.5 to 7 ns lead over the corners
+XC1 ramp1 VSS cap_cmim w=8.2u l=8.2u  $ 100 fF
+XSQ1 ramp1 dly1_b VDD VSS inv  $ small, so the slow ramp costs little crossover current
+XD1 dly1_b dly1 VDD VSS clkinv wp=1.2u wn=0.6u  $ drives the P1 and P2 gates
 
-* late phases fall one delay after the early ones and rise with them
-XDE1 P1ER P1ERD VDD VSS clkdly lenp=5u lenn=10u
-XDE2 P2ER P2ERD VDD VSS clkdly lenp=5u lenn=10u
-XOR1 P1ER P1ERD P1B VDD VSS nor2
-XOR2 P2ER P2ERD P2B VDD VSS nor2
-XIE1 P1ER P1EB VDD VSS inv
-XIE2 P2ER P2EB VDD VSS inv
+* delay dly1 by the non-overlap gap
+XR2 dly1 ramp2 VSS rppd w=0.5u l=125u  $ 65 kOhm
+XC2 ramp2 VSS cap_cmim w=11.5u l=11.5u  $ 200 fF, about 8 to 15 ns gap over the corners
+XSQ2 ramp2 dly2_b VDD VSS inv  $ small, as XSQ1
+XD2 dly2_b dly2 VDD VSS clkinv wp=2.4u wn=1.2u  $ fans out to five gates, two of them large
 
-* phase drivers, each phase fans out to some 30 switch gates
-XBP1 P1B P1 VDD VSS invx4
-XBP2 P2B P2 VDD VSS invx4
-XBE1 P1EB P1E VDD VSS invx4
-XBE2 P2EB P2E VDD VSS invx4
+* phases, P1 and P1E low while CLK or dly2 is high, P2 and P2E high while both are
+* Keep the input that switches first on the rail side of each stack, so the inner node is never left floating
+* at a rail and kicked past it by the other gate.
+XP1 dly1 dly2 P1 VDD VSS clknor wp=4.8u wn=1.2u  $ 150 fF load in about 0.5 ns
+XP2N dly2 dly1 p2_b VDD VSS nand2
+XP2 p2_b P2 VDD VSS invx4  $ 150 fF load
+XP1E CLK dly2 P1E VDD VSS clknor wp=2.4u wn=0.6u  $ 60 fF load
+XP2EN dly2 CLK p2e_b VDD VSS nand2
+XP2E p2e_b P2E VDD VSS clkinv wp=1.2u wn=0.6u  $ 60 fF load
 
-* rotation: A (for p1 gating) moves in p2, B (for p2 gating) copies A in p1
-XLA0 NA0 A0 A0B P2 P2B VDD VSS clklatch
-XLA1 NA1 A1 A1B P2 P2B VDD VSS clklatch
-XLB0 A0 B0 B0B P1 P1B VDD VSS clklatch
-XLB1 A1 B1 B1B P1 P1B VDD VSS clklatch
-* count 0, 1, 2; the unused state 3 goes to 0
-XNX0 B1 B0 NA0 VDD VSS nor2
-XNX1 B1 B0B NA1 VDD VSS nor2
+* gaps and the window of the early frames
+XGAP P1 P2 p_none VDD VSS clknor wp=0.6u wn=0.3u  $ weak, sets the XS_F fall
+XGAPE P1E P2E pe_none VDD VSS clknor wp=0.6u wn=0.3u  $ weak, sets the XS_FE fall
+XANYE pe_none pe_any VDD VSS inv
+XFEO P1E CLK fe_off VDD VSS clknor wp=0.6u wn=0.3u  $ weak, sets the YD_FE fall
+XRST dly1_b dly2 reset_b VDD VSS nand2
 
-* active-low state decodes
-XDA0 A1B A0B AN0 VDD VSS nand2
-XDA1 A1B A0 AN1 VDD VSS nand2
-XDA2 A1 A0B AN2 VDD VSS nand2
-XDB0 B1B B0B BN0 VDD VSS nand2
-XDB1 B1B B0 BN1 VDD VSS nand2
-XDB2 B1 B0B BN2 VDD VSS nand2
+* store YD_F0 and YD_F1 during P2E for the next cycle
+XL1 YD_F0 next1 P2E p2e_b VDD VSS tgate wp=0.3u wn=0.15u  $ small, so it takes its charge slowly from YD_F0
+XL2 YD_F1 next2 P2E p2e_b VDD VSS tgate wp=0.3u wn=0.15u  $ as XL1
+XCL1 next1 VSS cap_cmim w=2u l=2u  $ 6 fF holds the node for a half period and damps the TG kick
+XCL2 next2 VSS cap_cmim w=2u l=2u  $ as XCL1
+XL1I next1 next1_b VDD VSS clkinv wp=0.3u wn=0.15u  $ weak, slow edges keep the kicks into XL0N small
+XL2I next2 next2_b VDD VSS clkinv wp=0.3u wn=0.15u  $ as XL1I
+* The frame after YD_F2 is YD_F0, and also the one after no frame or two frames, so a bad state clears.
+XL0N next2_b next1_b next0_b VDD VSS clknand wp=0.3u wn=0.3u  $ weak, its only load is XFS0
+XCL0 next0_b VSS cap_cmim w=2u l=2u  $ 6 fF slows next0_b, whose edge would kick next2_b through XL0N
 
-* p1 terms, p1 and A = k
-XT10 P1B AN0 T10 VDD VSS nor2
-XT11 P1B AN1 T11 VDD VSS nor2
-XT12 P1B AN2 T12 VDD VSS nor2
-XTE0 P1EB AN0 TE0 VDD VSS nor2
-XTE1 P1EB AN1 TE1 VDD VSS nor2
-XTE2 P1EB AN2 TE2 VDD VSS nor2
+* frames YD_Fk, set when P1 rises and cleared when P2 falls
+XFS0 frame0_b P1 next0_b VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ only pulls down, the reset gives the high; double L slows YD_F to 0.3 ns
+XFS1 frame1_b P1 next1_b VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XFS0
+XFS2 frame2_b P1 next2_b VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XFS0
+XFR0 frame0_b reset_b VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ double L slows YD_F to 0.3 ns, still charges 24 fF well within the gap
+XFR1 frame1_b reset_b VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XFR0
+XFR2 frame2_b reset_b VDD VDD sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XFR0
+* The frame nodes float for a whole p2 and see the phase edges through six gates, so they carry 24 fF.
+XCF0 frame0_b VSS cap_cmim w=4u l=4u  $ 24 fF keeps the coupled kick near 40 mV
+XCF1 frame1_b VSS cap_cmim w=4u l=4u  $ as XCF0
+XCF2 frame2_b VSS cap_cmim w=4u l=4u  $ as XCF0
+XFD0 frame0_b YD_F0 VDD VSS clkinv wp=0.9u wn=0.3u  $ 10 fF, YD_FE and the next-state latch in 0.3 to 0.6 ns
+XFD1 frame1_b YD_F1 VDD VSS clkinv wp=0.9u wn=0.3u  $ as XFD0
+XFD2 frame2_b YD_F2 VDD VSS clkinv wp=0.9u wn=0.3u  $ as XFD0
 
-* yd sampling, p2 and B = j; xs samples on the same strobes one capacitor later
-XYS0 P2B BN0 YD_S0 VDD VSS nor2
-XYS1 P2B BN1 YD_S1 VDD VSS nor2
-XYS2 P2B BN2 YD_S2 VDD VSS nor2
-XYE0 P2EB BN0 YD_SE0 VDD VSS nor2
-XYE1 P2EB BN1 YD_SE1 VDD VSS nor2
-XYE2 P2EB BN2 YD_SE2 VDD VSS nor2
+* yd samples, p2 of the frame one index up
+* P2 and P2E supply these outputs rather than YD_F, so YD_F does not dip when they rise.
+XYS0 YD_S0 frame1_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 30 fF in about 0.5 ns
+XYS1 YD_S1 frame2_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XYS0
+XYS2 YD_S2 frame0_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XYS0
+XYSN0 YD_S0 frame1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds low outside its frame
+XYSN1 YD_S1 frame2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSN0
+XYSN2 YD_S2 frame0_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSN0
+XYSL0 YD_S0 p2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ finishes the fall below the PMOS threshold
+XYSL1 YD_S1 p2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSL0
+XYSL2 YD_S2 p2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSL0
+XYE0 YD_SE0 frame1_b P2E VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, 10 fF load
+XYE1 YD_SE1 frame2_b P2E VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYE0
+XYE2 YD_SE2 frame0_b P2E VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYE0
+XYEN0 YD_SE0 frame1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSN0
+XYEN1 YD_SE1 frame2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSN0
+XYEN2 YD_SE2 frame0_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYSN0
+XYEL0 YD_SE0 p2e_b VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ narrow and long, the fall stays above 0.3 ns at ff_hot and p2e_b couples little
+XYEL1 YD_SE1 p2e_b VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYEL0
+XYEL2 YD_SE2 p2e_b VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYEL0
 
-* xs flips: p1 and A = i, or p2 and B = i+1
-XXF0 T10 YD_S1 XFN0 VDD VSS nor2
-XXF1 T11 YD_S2 XFN1 VDD VSS nor2
-XXF2 T12 YD_S0 XFN2 VDD VSS nor2
-XXI0 XFN0 XS_F0 VDD VSS inv
-XXI1 XFN1 XS_F1 VDD VSS inv
-XXI2 XFN2 XS_F2 VDD VSS inv
-XXE0 TE0 YD_SE1 XEN0 VDD VSS nor2
-XXE1 TE1 YD_SE2 XEN1 VDD VSS nor2
-XXE2 TE2 YD_SE0 XEN2 VDD VSS nor2
-XXJ0 XEN0 XS_FE0 VDD VSS inv
-XXJ1 XEN1 XS_FE1 VDD VSS inv
-XXJ2 XEN2 XS_FE2 VDD VSS inv
+* xs flips, P1 in the frame one index up, P2 in the frame one index down
+XXA0 XS_F0 frame1_b P1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ 30 fF in about 0.6 ns
+XXA1 XS_F1 frame2_b P1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XXA0
+XXA2 XS_F2 frame0_b P1 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XXA0
+XXB0 XS_F0 frame2_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XXA0
+XXB1 XS_F1 frame0_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XXA0
+XXB2 XS_F2 frame1_b P2 VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u  $ as XXA0
+* A low XS_F is held by the one that is high, and by p_none in the gaps.
+XXG0 XS_F0 p_none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ finishes the fall below the PMOS threshold
+XXG1 XS_F1 p_none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXG0
+XXG2 XS_F2 p_none VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXG0
+XXK01 XS_F0 XS_F1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, only holds
+XXK02 XS_F0 XS_F2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXK01
+XXK10 XS_F1 XS_F0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXK01
+XXK12 XS_F1 XS_F2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXK01
+XXK20 XS_F2 XS_F0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXK01
+XXK21 XS_F2 XS_F1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XXK01
+XXE0 XS_F0 XS_FE0 pe_any pe_none VDD VSS tgate  $ 10 fF load
+XXE1 XS_F1 XS_FE1 pe_any pe_none VDD VSS tgate  $ 10 fF load
+XXE2 XS_F2 XS_FE2 pe_any pe_none VDD VSS tgate  $ 10 fF load
+XXEL0 XS_FE0 pe_none VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYEL0
+XXEL1 XS_FE1 pe_none VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYEL0
+XXEL2 XS_FE2 pe_none VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYEL0
 
-* yd flips for the whole cycle n = j+2: A in p1, then B from the CLK rise to the end of p2
-* B copies A during p1 only, and A moves during p2 only, so neither term changes while it is selected.
-XWB CLKI P2 WB VDD VSS nor2
-XYW0 WB BN2 YW0 VDD VSS nor2
-XYW1 WB BN0 YW1 VDD VSS nor2
-XYW2 WB BN1 YW2 VDD VSS nor2
-XYF0 T12 YW0 YFN0 VDD VSS nor2
-XYF1 T10 YW1 YFN1 VDD VSS nor2
-XYF2 T11 YW2 YFN2 VDD VSS nor2
-XYI0 YFN0 YD_F0 VDD VSS inv
-XYI1 YFN1 YD_F1 VDD VSS inv
-XYI2 YFN2 YD_F2 VDD VSS inv
-* the early version ends with the CLK fall, before p2
-XYV0 CLKB BN2 YV0 VDD VSS nor2
-XYV1 CLKB BN0 YV1 VDD VSS nor2
-XYV2 CLKB BN1 YV2 VDD VSS nor2
-XYG0 TE2 YV0 YGN0 VDD VSS nor2
-XYG1 TE0 YV1 YGN1 VDD VSS nor2
-XYG2 TE1 YV2 YGN2 VDD VSS nor2
-XYJ0 YGN0 YD_FE0 VDD VSS inv
-XYJ1 YGN1 YD_FE1 VDD VSS inv
-XYJ2 YGN2 YD_FE2 VDD VSS inv
+* early frames end with the CLK fall
+XYF0 YD_FE0 fe_off YD_F0 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, 10 fF load
+XYF1 YD_FE1 fe_off YD_F1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, 10 fF load
+XYF2 YD_FE2 fe_off YD_F2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ minimum, 10 fF load
+XYFL0 YD_FE0 fe_off VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ narrow, the fall stays above 0.3 ns
+XYFL1 YD_FE1 fe_off VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYFL0
+XYFL2 YD_FE2 fe_off VSS VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ as XYFL0
+XYFK0 YD_FE0 frame0_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ holds low outside its frame
+XYFK1 YD_FE1 frame1_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYFK0
+XYFK2 YD_FE2 frame2_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ as XYFK0
 .ends clkgen

@@ -5,39 +5,56 @@ XBIAS IBIAS VBP VBPC VBNC VBN VDD VSS bias
 XCLK CLK P1 P1E P2 P2E XS_F0 XS_F1 XS_F2 XS_FE0 XS_FE1 XS_FE2
 + YD_S0 YD_S1 YD_S2 YD_SE0 YD_SE1 YD_SE2 YD_F0 YD_F1 YD_F2 YD_FE0 YD_FE1 YD_FE2 VDD VSS clkgen
 
+* reference decoupling
+* The reference buffers see the switched-capacitor charge as spikes that settle within a small part of a phase.
+XCDM1 VMID VSS cap_cmim w=81.6u l=81.6u  $ 10 pF
+XCDM2 VMID VSS cap_cmim w=81.6u l=81.6u  $ 10 pF
+XCDG1 VG VSS cap_cmim w=81.6u l=81.6u  $ 10 pF
+XCDG2 VG VSS cap_cmim w=81.6u l=81.6u  $ 10 pF
+
+* shared gate lines of the switches at VMID
+XBM1 VMID GP1 P1 VDD VSS midboost
+XBM2 VMID GP2 P2 VDD VSS midboost
+
 * logic inputs: each input buffer is a latch that is open in p2, so nothing moves while a charge is taken
 XIP2 P2 P2B VDD VSS inv
-XLT4 TRIM4 T4 P2 P2B VDD VSS inlatch
-XLT3 TRIM3 T3 P2 P2B VDD VSS inlatch
-XLT2 TRIM2 T2 P2 P2B VDD VSS inlatch
-XLT1 TRIM1 T1 P2 P2B VDD VSS inlatch
-XLT0 TRIM0 T0 P2 P2B VDD VSS inlatch
-XLMU MUTE MUTED P2 P2B VDD VSS inlatch
-XLSG DAC_SIGN SIGN P2 P2B VDD VSS inlatch
-XLFU DAC_FULL FULL P2 P2B VDD VSS inlatch
-XLZE DAC_ZERO ZERO P2 P2B VDD VSS inlatch
-XLSE DET_SEL SEL P2 P2B VDD VSS inlatch
-XLAZ DET_AZ AZ P2 P2B VDD VSS inlatch
-XLCM DET_CMP CMP P2 P2B VDD VSS inlatch
+XLT4 TRIM4 T4B P2 P2B VDD VSS inlatch
+XLT3 TRIM3 T3B P2 P2B VDD VSS inlatch
+XLT2 TRIM2 T2B P2 P2B VDD VSS inlatch
+XLT1 TRIM1 T1B P2 P2B VDD VSS inlatch
+XLT0 TRIM0 T0B P2 P2B VDD VSS inlatch
+XLMU MUTE LIVE P2 P2B VDD VSS inlatch
+XLSG DAC_SIGN SIGNB P2 P2B VDD VSS inlatch
+XLFU DAC_FULL FULLB P2 P2B VDD VSS inlatch
+XLZE DAC_ZERO ZEROB P2 P2B VDD VSS inlatch
+XLSE DET_SEL SELB P2 P2B VDD VSS inlatch
+XLAZ DET_AZ AZB P2 P2B VDD VSS inlatch
+XLCM DET_CMP CMPB P2 P2B VDD VSS inlatch
+XIMU LIVE MUTED VDD VSS inv
+XISG SIGNB SIGN VDD VSS inv
+XIFU FULLB FULL VDD VSS inv
+XIZE ZEROB ZERO VDD VSS inv
+XISE SELB SEL VDD VSS inv
+XIAZ AZB AZ VDD VSS inv
+XICM CMPB CMP VDD VSS inv
 
 * input mute: the xs capacitors sample VMID instead of IN
-XIMU MUTED LIVE VDD VSS inv
 XSIN IN XIN LIVE VDD VSS bootsw
 XSMU VMID XIN MUTED VDD VSS bootsw
 
 * x[n] hold with the tone injected into its summing node; xs capacitor i samples on the yd strobe of i-1
 XXS XIN X SX VG YD_S2 YD_S0 YD_S1 YD_SE2 YD_SE0 YD_SE1 XS_F0 XS_F1 XS_F2 XS_FE0 XS_FE1 XS_FE2
 + VBP VBPC VBNC VBN VDD VSS shrot3
-XDAC SX VMID VG P1 P2 SIGN FULL ZERO VDD VSS tonedac
+XDAC SX VMID VG P1 P1E P2 P2E GP1 GP2 SIGN SIGNB FULL FULLB ZERO ZEROB VDD VSS tonedac
 
 * x[n-2], all-pass core, y[n-2]
 XX2 X X2 VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS sh1
-XAP X X2 YD Y VG P1 P1E P2 T0 T1 T2 T3 T4 VBP VBPC VBNC VBN VDD VSS apcore
+XAP X X2 YD Y VG P1 P1E P2 T0B T1B T2B T3B T4B VBP VBPC VBNC VBN VDD VSS apcore
 XYD Y YD SY VG YD_S0 YD_S1 YD_S2 YD_SE0 YD_SE1 YD_SE2 YD_F0 YD_F1 YD_F2 YD_FE0 YD_FE1 YD_FE2
 + VBP VBPC VBNC VBN VDD VSS shrot3
 
 * output and residual detector
-XSUM Y X OUT VMID VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS summer
+XSUM Y X OUT VMID VG P1 P2 P2E GP1 GP2 VBP VBPC VBNC VBN VDD VSS summer
 XDET OUT VMID VG P1 P1E SEL AZ CMP DET VBP VBPC VBNC VBN VDD VSS detector
 
 * estimated wire loads on the long runs between stages
@@ -45,4 +62,6 @@ CWX X VSS 40f
 CWX2 X2 VSS 30f
 CWYD YD VSS 30f
 CWXIN XIN VSS 20f
+CWGP1 GP1 VSS 20f
+CWGP2 GP2 VSS 20f
 .ends notch_core

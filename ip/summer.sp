@@ -1,5 +1,5 @@
 * Output summer
-.subckt summer Y X OUT VMID VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS
+.subckt summer Y X OUT VMID VG P1 P2 P2E GP1 GP2 VBP VBPC VBNC VBN VDD VSS
 XOTA VG SUM OUT VBP VBPC VBNC VBN VDD VSS ota_fc
 
 * Cs1 = Cs2 = 1 pF into Cf = 2 pF sets the two weights of one half
@@ -12,11 +12,11 @@ XCFB SUM BF cap_cmim w=25.6u l=25.6u
 XMRST SUM P2E OUT VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XS1Y Y B1 P2 VDD VSS bootsw
 XS2X X B2 P2 VDD VSS bootsw
-XSFM VMID BF P2 VDD VSS bootsw
+XSFM BF GP2 VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ on the shared VMID booster, settles 2 pF within a phase
 
 * p1: charges move into Cf
-XS1M VMID B1 P1 VDD VSS bootsw
-XS2M VMID B2 P1 VDD VSS bootsw
+XS1M B1 GP1 VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ on the shared VMID booster
+XS2M B2 GP1 VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matched to XS1M
 XSFO OUT BF P1 VDD VSS bootsw
 
 * estimated wire loads

@@ -36,7 +36,7 @@ module notch_cal #(
   localparam logic [2:0] TONE_START = 3'((AZ_INDEX + 6) % 8);
   localparam logic [5:0] FIRST_READ = 6'(SETTLE_CYCLES + 5);
 
-  typedef enum logic [1:0] {START, SEARCH, FLUSH, DONE} state_t;
+  typedef enum logic [2:0] {START, SEARCH, FLUSH, DONE, FORCED} state_t;
 
   state_t      state;
   logic [2:0]  tone_index;
@@ -44,6 +44,7 @@ module notch_cal #(
   logic [2:0]  bit_index;
   logic [4:0]  code;
   logic signed [4:0] vote;
+  logic [2:0]  decisions;
   logic        newer_positive;
   logic        muted;
   logic        done;
@@ -59,19 +60,32 @@ module notch_cal #(
     endcase
   endfunction
 
-  wire       active = !force_trim && (state == START || state == SEARCH);
+  wire       active = state == START || state == SEARCH;
   wire [2:0] next_index = tone_index + 3'd1;
   wire       window_next = active && next_index[1:0] == 2'(AZ_INDEX % 4);
   // A decision compares out[k+4] with out[k]; its sign flips with the tone phase of the newer sample.
   wire       decision = det ~^ newer_positive;
   wire signed [4:0] vote_next = vote + (decision ? 5'sd1 : -5'sd1);
-  wire       counted = det_cmp && count >= FIRST_READ;
+  wire       counted = state == SEARCH && det_cmp && count >= FIRST_READ;
   wire signed [4:0] vote_final = counted ? vote_next : vote;
+  wire [2:0] decisions_final = counted ? decisions + 3'd1 : decisions;
   wire       last_count = (count == 6'(BIT_CYCLES - 1));
+
+  // A window without its full count of decisions is a sequencer fault, never a tie.
+  wire       window_fault = state == SEARCH && last_count && decisions_final != 3'(VOTES);
+  // Restart from the first state after a fault or when FORCE falls, as a reset would.
+  wire       restart = window_fault || (state == FORCED && !force_trim);
 
   // tone and detector strobes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      tone_index <= TONE_START;
+      {dac_sign, dac_full, dac_zero} <= 3'b001;
+      det_az <= 1'b0;
+      det_cmp <= 1'b0;
+      det_sel <= 1'b0;
+      newer_positive <= 1'b0;
+    end else if (restart || force_trim) begin
       tone_index <= TONE_START;
       {dac_sign, dac_full, dac_zero} <= 3'b001;
       det_az <= 1'b0;
@@ -97,7 +111,23 @@ module notch_cal #(
       bit_index <= 3'd4;
       code <= '0;
       vote <= '0;
+      decisions <= '0;
       muted <= 1'b1;
+      done <= 1'b0;
+    end else if (restart) begin
+      state <= START;
+      count <= '0;
+      bit_index <= 3'd4;
+      code <= '0;
+      vote <= '0;
+      decisions <= '0;
+      muted <= 1'b1;
+      done <= 1'b0;
+    end else if (force_trim && state != FORCED) begin
+      // hold the sequencer; OUT is valid once the live input has settled
+      state <= FORCED;
+      count <= 6'd1;
+      muted <= 1'b0;
       done <= 1'b0;
     end else begin
       count <= count + 6'd1;
@@ -110,24 +140,28 @@ module notch_cal #(
           end
         SEARCH: begin
           vote <= vote_final;
+          decisions <= decisions_final;
           if (last_count) begin
             count <= '0;
             vote <= '0;
+            decisions <= '0;
             // a positive vote means the ratio is too large
             if (vote_final > 0) code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
+              // tone off and input live for the flush
               state <= FLUSH;
+              muted <= 1'b0;
             end else begin
               bit_index <= bit_index - 3'd1;
               code[bit_index - 3'd1] <= 1'b1;
             end
           end
         end
-        FLUSH:
+        FLUSH, FORCED:
           if (count == 6'(FLUSH_CYCLES - 1)) begin
-            state <= DONE;
-            muted <= 1'b0;
+            if (state == FLUSH) state <= DONE;
             done <= 1'b1;
+            count <= count;
           end
         default:
           count <= count;
@@ -135,9 +169,8 @@ module notch_cal #(
     end
   end
 
-  // force mode
-  assign trim = force_trim ? trim_in : code;
-  assign mute = muted && !force_trim;
-  assign cal_done = done || force_trim;
+  assign trim = (force_trim || state == FORCED) ? trim_in : code;
+  assign mute = muted;
+  assign cal_done = done;
 
 endmodule

@@ -24,11 +24,19 @@ module notch_cal_reset_tb;
     $display("%s: outputs %b", when, outputs);
   endtask
 
+  task automatic expect_state(input string when, input logic muted, input logic done);
+    if (!(mute === muted && cal_done === done)) begin
+      failures++;
+      $display("%s: mute %b cal_done %b, expected %b %b", when, mute, cal_done, muted, done);
+    end
+  endtask
+
   initial begin
     // assert reset from an unknown power-up state, with the detector input unknown
     #1 rst_n = 1'b0;
     #10 count_unknowns("in reset");
-    if (!(mute === 1'b1 && cal_done === 1'b0 && det_az === 1'b0 && dac_zero === 1'b1)) failures++;
+    expect_state("in reset", 1'b1, 1'b0);
+    if (!(det_az === 1'b0 && dac_zero === 1'b1)) failures++;
 
     // release and let a few cycles pass
     repeat (3) @(posedge clk);
@@ -36,11 +44,24 @@ module notch_cal_reset_tb;
     det = 1'b0;
     repeat (4) @(posedge clk);
     #1 count_unknowns("after release");
+    expect_state("calibrating", 1'b1, 1'b0);
 
-    // force mode applies TRIM_IN at once and unmutes
+    // force mode applies TRIM_IN at once, unmutes at the next edge and reports done after the flush
     force_trim = 1'b1;
     #1 count_unknowns("forced");
-    if (!(trim === trim_in && mute === 1'b0 && cal_done === 1'b1)) failures++;
+    if (trim !== trim_in) failures++;
+    repeat (2) @(posedge clk);
+    #1 expect_state("forced, flushing", 1'b0, 1'b0);
+    repeat (16) @(posedge clk);
+    #1 count_unknowns("forced, settled");
+    expect_state("forced, settled", 1'b0, 1'b1);
+    if (!(trim === trim_in && dac_zero === 1'b1 && det_az === 1'b0)) failures++;
+
+    // dropping FORCE restarts the calibration, muted
+    force_trim = 1'b0;
+    repeat (2) @(posedge clk);
+    #1 count_unknowns("restarted");
+    expect_state("restarted", 1'b1, 1'b0);
 
     $display("reset_unknowns = %0d", unknowns);
     $display("reset_failures = %0d", failures);

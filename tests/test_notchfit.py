@@ -14,7 +14,6 @@ FS = 1 / PERIOD
 VDD = 1.2
 
 
-
 def ideal_output(x, a, summer=1.0):
     """out[k] = (y[k] + summer * x[k-1]) / 2 with y = A(z^2) x."""
     y = np.zeros_like(x)
@@ -23,7 +22,7 @@ def ideal_output(x, a, summer=1.0):
     return 0.5 * (y + summer * np.concatenate([[0.0], x[:-1]]))
 
 
-def write_record(path, a, code=17, release=3, done_after=192, cycles=300, garble=False):
+def write_record(path, a, code=17, release=3, done_after=192, cycles=300, garble=False, ripple=None):
     """A waveform file as the calnotch deck writes it, with OUT valid only during p1."""
     steps = 16
     time = np.arange(cycles * 2 * steps) * PERIOD / (2 * steps)
@@ -46,6 +45,12 @@ def write_record(path, a, code=17, release=3, done_after=192, cycles=300, garble
                "v(cal_done)": done}
     for bit in range(5):
         columns[f"v(trim{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    # reference ripple: (column, cycle, phase of the cycle, step in V) held for half a cycle from that instant
+    columns["v(vmid)"] = np.full_like(time, VDD / 2)
+    columns["v(vg)"] = np.full_like(time, 0.3)
+    for name, at_cycle, at_phase, step in ripple or []:
+        begin = (at_cycle + at_phase) * PERIOD
+        columns[name] = columns[name] + np.where((time >= begin) & (time < begin + PERIOD / 2), step, 0.0)
     write_columns(path, columns, garble=" ".join(["1.0"] * (len(columns) - 1) + ["nan?"]) if garble else None)
 
 
@@ -81,6 +86,21 @@ with tempfile.TemporaryDirectory() as folder:
     check("exact ratio gives a deep notch", figures["atten_db"] > 80 and abs(figures["notch_error_pct"]) < 0.01,
           f"{figures['atten_db']:.1f} dB")
 
+    check("no ripple reads zero", figures["ref_ripple_uv"] < 1, f"{figures['ref_ripple_uv']:.2f} uV")
+
+    # ripple at the end of p1 on VMID and at the end of p2 on VG, larger one first and then the other way round
+    for vmid_step, vg_step in ((-80e-6, 30e-6), (30e-6, 80e-6)):
+        write_record(path, ideal, ripple=[("v(vmid)", 60, 0.4, vmid_step), ("v(vg)", 90, 0.9, vg_step)])
+        figures = notchfit.measure(notchfit.read_table(path), VDD)
+        expected = 1e6 * max(abs(vmid_step), abs(vg_step))
+        check(f"reference ripple {1e6 * vmid_step:+.0f} and {1e6 * vg_step:+.0f} uV",
+              abs(figures["ref_ripple_uv"] - expected) < 1, f"{figures['ref_ripple_uv']:.2f} uV")
+    write_record(path, ideal, ripple=[("v(vmid)", 60, 0.4, 0.2)])
+    check("reference far off its level fails", run(path).returncode != 0)
+    write_record(path, ideal, ripple=[("v(vg)", 230, 0.4, 0.01)])
+    figures = notchfit.measure(notchfit.read_table(path), VDD)
+    check("ripple after the tone is left out", figures["ref_ripple_uv"] < 1, f"{figures['ref_ripple_uv']:.2f} uV")
+
     check("missing file fails", run(os.path.join(folder, "none.dat")).returncode != 0)
     write_record(path, ideal, garble=True)
     check("garbled file fails", run(path).returncode != 0)
@@ -88,5 +108,7 @@ with tempfile.TemporaryDirectory() as folder:
     check("no CAL_DONE fails", run(path).returncode != 0)
     write_record(path, ideal, done_after=250)
     check("short record fails", run(path).returncode != 0)
+    write_record(path, ideal, done_after=228)
+    check("record starts at CAL_DONE", run(path).returncode == 0)
 
 finish()

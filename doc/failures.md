@@ -55,3 +55,34 @@ The settling bench at ss_cold gives 927.5 ns (-40 C) and 937.1 ns (85 C), both s
 85 C, against the 400 ns row. The yd figure counts from the start of p1: yd settles within p1, and the kick when Ca
 joins it at the start of p2 takes about 250 ns to recover. x2 overshoots when it drives Cb (5 pF) at 85 C and decays
 with a time constant near 70 ns. Both stay open in the pending list.
+
+## Timestep too small: root cause
+
+The "Timestep too small, trouble with node vmid" stops had one cause in the circuit and one misleading report.
+
+The node that ngspice names is the first node of its equation order that has not converged, not the node that
+failed. VMID, fed from its source through 1 Ohm, was the first node of the deck without a voltage source of its
+own. The same short deck with the core instance moved ahead of the sources stopped at 8.7 ns and named IBIAS, the
+first free node of that order.
+
+The reduced deck was the whole core with the logic replaced by fixed levels and the trim at code 17, eight clock
+cycles at tt. At reltol 1e-3 it stopped at 5.14 us, 13.8 ns after a CLK rise, after 74 CPU-seconds. Node voltages
+saved over its last 40 ns showed the first-stage nodes of two delay cells of the clock generator at -0.90 V and
+-0.89 V. The delay cells were inverters with 7 and 14 um channels. Their
+gate-to-drain capacitance coupled each 50 ps input edge into a node that only those weak devices held, so the
+node jumped past the rails and forward-biased the drain junctions. One such cell alone, driven by a strong
+inverter, went from -0.95 V to +2.17 V. The jump and the slow recovery through the forward-biased junctions fell
+7 to 16 ns after each clock edge, where every stop was seen. The same short deck with the clock generator replaced
+by ideal phase sources (a diagnostic deck, not product) ran through eight cycles at reltol 1e-3.
+
+The clock generator was redrawn without long-channel delay cells. Its delays are rppd and cap_cmim RC sections
+squared by ordinary inverters, and its bench prints the extreme voltage of every node, which stays within the rails
+by 0.1 V. The gated stack nodes of the tone DAC, which reached -0.3 V, are gone with its new top-plate selection.
+
+## Cost of the whole-circuit simulation
+
+The kit's MOSFETs are compiled Verilog-A models, and ngspice evaluates every one of them at every Newton iteration
+whether its terminals move or not. A deck of ten switching inverters took 4.3 s of load time; the same deck with
+500 static inverters added took 242 s for the same 48,704 iterations, 4.9 us for each device and iteration. The
+cost of a clock cycle is therefore the number of MOSFETs times the Newton iterations of that cycle, and a block that
+idles, such as the detector outside its windows, costs as much as one that switches.
