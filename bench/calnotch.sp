@@ -3,6 +3,7 @@ Calibrated notch from reset release, then the probe record
 .param ts=1464.84375n
 .param fs={1/ts}
 .param tramp=20n
+.param tclk={ts/2}
 .param trel={2*ts}
 .param tstop={trel+262*ts}
 .param force=0 ti4=0 ti3=0 ti2=0 ti1=0 ti0=0

@@ -23,8 +23,8 @@ RVG vg_src vg 2.5k
 VBIAS vbias 0 PWL(0 0 {tramp} {vdd})
 IBIAS vbias ibias PWL(0 0 {tramp} 10u)
 
-* clock low (p1) through the ramp, first rise half a period after it; reset released at trel
-VCLK clk_src 0 PULSE(0 {vdd} {tramp+ts/2} 2n 2n {ts/2-2n} {ts})
+* clock low (p1) until its first rise at tclk; reset released at trel
+VCLK clk_src 0 PULSE(0 {vdd} {tclk} 2n 2n {ts/2-2n} {ts})
 RCLK clk_src clk 100
 VRST rst_n 0 PWL(0 0 {trel} 0 {trel+2n} {vdd})
 VFORCE force 0 PWL(0 0 {tramp} {force*vdd})
@@ -51,5 +51,5 @@ AOUT [dmute dsign dfull dzero dsel daz dcmp dt4 dt3 dt2 dt1 dt0 ddone]
 + [mute dac_sign dac_full dac_zero det_sel det_az det_cmp trim4 trim3 trim2 trim1 trim0 cal_done] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-* The XSPICE bridges would cut the truncation tolerance to 1; xtrtol keeps the usual 7.
-.option method=gear reltol=1e-4 xtrtol=7
+* The XSPICE bridges set the truncation tolerance to 1, which the whole circuit needs to run through.
+.option method=gear reltol=1e-4

@@ -2,6 +2,7 @@ OTA output settling under full-scale steps
 .param vdd=1.2
 .param ts=1464.84375n
 .param tramp=20n
+.param tclk={ts/2}
 .param trel={ts}
 .param tstop={30.5*ts}
 .param force=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=1

@@ -4,6 +4,7 @@ Start-up from a cold supply ramp, trim forced
 * The logic model's output bridges hold fixed levels, so a slow ramp would drive the core's inputs
 * above its supply. The supply therefore steps on in 20 ns.
 .param tramp=20n
+.param tclk={tramp+ts/2}
 .param trel={tramp}
 .param tstop={tramp+36*ts}
 .param force=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=1

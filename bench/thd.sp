@@ -3,6 +3,7 @@ Harmonic distortion at 64 kHz, trim forced
 .param ts=1464.84375n
 .param fs={1/ts}
 .param tramp=20n
+.param tclk={ts/2}
 .param trel={ts}
 .param tstop={88.5*ts}
 .param force=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=1

@@ -94,3 +94,90 @@ in ``signoff/pending``.
      - ``bench/detector.sp``: decisions 1 0 1 0 1 0 for alternating +-0.2 mV and +-1 mV with alternating
        ``DET_SEL`` at all three corners (hand runs). No sign-off row runs this bench, so the case is listed in
        ``signoff/pending`` until the calnotch notch row covers it in the whole loop.
+   * - LR1
+     - Whole-circuit runs stopped with "Timestep too small, trouble with node vmid" at random clock edges (tt, cycle
+       47, reltol 1e-4).
+     - blocking
+     - The named node is only the first node of the equation order without a source of its own, so VMID says
+       nothing about the cause. One cause was found in a reduced deck and removed: the delay cells of the clock
+       generator kicked their internal nodes to -0.95 V and +2.17 V (see the failure notes). The rebuilt clock
+       generator keeps every node within the rails by 0.1 V. The stops did not end there: with the truncation
+       tolerance at 7 the reduced deck still stops at clock edges at ss_cold unless either the clock generator or
+       every bootstrapped switch is replaced by an ideal stand-in, and with the tolerance at the XSPICE default of
+       1 it runs through. The decks keep that default.
+     - Every whole-circuit run in CI at every corner and seed: still open, listed in ``signoff/pending`` for each
+       row whose runs stop.
+   * - LR2
+     - Simulation cost of 15 to 37 CPU-seconds a clock cycle; calnotch 72 to 175 CPU-minutes.
+     - blocking
+     - Each MOSFET costs about 4.9 us at every Newton iteration whether it moves or not, so devices were cut where
+       the function allows: clock generator 252 to 121, bootstrapped switch 15 to 11, shared VMID boosters, tone
+       DAC 90 to 27, input latches 6 to 4 each. The whole core went from 1150 to 814 MOSFETs. The budget of 12
+       CPU-minutes for calnotch is still missed.
+     - ``bench/run.sh`` prints CPU and CPU per cycle; ``.ci/run`` prints the CPU sums; the README cost table.
+       Listed as ``calnotch_cpu``.
+   * - LR3
+     - x2 creeps with a 50 ns tail after slewing at ss_cold, -40 C; a boost loop slower than the main loop.
+     - serious
+     - Comes with the corners work, with the settling row.
+     - Settling row at ss_cold at both temperatures: listed in ``signoff/pending``.
+   * - LR4
+     - yd's settling window counts from the start of p1 and reports 927 ns for a 200 ns recovery.
+     - serious
+     - Comes with the corners work: each output counted from the last event that disturbs it.
+     - Known-answer tests of ``bench/settle.py``: not changed yet, listed with the settling row.
+   * - LR5
+     - VMID and VG entered through 1 Ohm, an ideal source in all but name.
+     - serious
+     - 20 pF of cap_cmim on each of VMID and VG inside ``notch_core``; the benches drive them through 2.5 kOhm,
+       R C = 50 ns. The tone DAC draws the same reference charge in every phase (CR1).
+     - calnotch at every corner with that impedance; it prints ``ref_ripple_uv``, the largest swing of VMID or VG
+       at the phase ends while the tone plays.
+   * - LR6
+     - ``make notch`` took over an hour and needed Matplotlib, which nothing installed.
+     - minor
+     - ``make notch`` installs Matplotlib on first use, prints its progress in clock cycles and writes
+       ``build/response_tt.png``. It still takes far longer than the calnotch budget.
+     - Run on a fresh clone; the budget is listed as ``calnotch_cpu``.
+   * - LR7
+     - Five whole-circuit decks repeated about 40 lines of hookup each.
+     - minor
+     - ``bench/hookup.inc`` holds supplies, references, clock, reset, the core and the logic co-simulation; each
+       deck sets its parameters and its input source.
+     - Reading.
+   * - CR1
+     - With a real reference impedance the tone DAC drew its reference charge in a phase set by the tone's sign,
+       and the summer passes reference ripple to OUT with the residual's own sign pattern.
+     - serious
+     - Two banks of 29 and 12 units step in every cycle, one from VMID to VG and one from VG to VMID; the sign
+       only chooses which top plates reach the summing node and which are dumped to VSS. Each reference then
+       gives the same charge in each phase whatever the sample.
+     - calnotch prints ``ref_ripple_uv`` (tested in ``tests/test_notchfit.py``).
+   * - CR2
+     - The listed cost measures were estimated at 2.7 times at most.
+     - serious
+     - Cost measured after each measure (README cost table and the failure notes).
+     - README cost table; ``calnotch_cpu`` in ``signoff/pending``.
+   * - CR3
+     - reltol 1e-3 lets Newton stop within 0.5 to 0.7 mV, more than one trim step at the detector.
+     - serious
+     - No tolerance looser than reltol 1e-4 is used; the truncation tolerance went from 7 back to 1.
+     - Every deck's options (``bench/hookup.inc``).
+   * - CR4
+     - A 2-decision window leaves 8e-4 of parts outside +-0.5% with the detector's noise.
+     - serious
+     - The 24-cycle window stays.
+     - Model bench with seeded noise: not built yet (``model``).
+   * - CR5
+     - FORCE toggled mid-search left a code of at least 24 with CAL_DONE high; after the end, 31.
+     - serious
+     - FORCE holds the sequencer and TRIM follows TRIM_IN; CAL_DONE rises 16 cycles after FORCE or reset. Its fall
+       restarts the calibration from its first state, tone index included. A vote window without its six
+       decisions restarts the calibration too, so it can never count as a tie.
+     - ``rtl/notch_cal_reset_tb.sv`` checks the hold, CAL_DONE after 16 cycles and the restart; the full logic
+       bench is not built yet (``logic_bench``).
+   * - CR6
+     - The offset chopping leaves a dead zone; an 8-cycle reset leaves 0.385% after a short reset.
+     - minor
+     - Reset stays at 16 cycles; the plan's wording was fixed.
+     - Model bench: not built yet (``model``).

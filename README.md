@@ -28,34 +28,69 @@ Every analog block is hand-written SPICE on the kit's sg13_lv MOSFETs, cap_cmim 
    (Icarus)    DAC_*, DET_SEL, DET_AZ, DET_CMP
 ```
 
-`clkgen` makes the two non-overlapping phases, their early versions and the mod-3 rotation; `bias` mirrors the
+`clkgen` makes the two non-overlapping phases, their early versions and the mod-3 rotation; `midboost` lifts the gates
+of the switches at VMID, one booster for each phase; `bias` mirrors the
 10 uA reference into every OTA and the detector.
 
 ## Results
 
-Figures come from the schematic; no block is drawn yet. Each names the run that made it. `signoff/pending` is the one
-list of what is unmet or not built, with figures and reasons, and CI prints it.
+Figures come from the schematic; no block is drawn yet. Each names the run that made it, all on this repository as
+committed. `signoff/pending` is the one list of what is unmet or not built, with figures and reasons, and CI prints
+it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff sim signoff/notch.toml stability --corner C` | met |
-| settling | <= 400 ns | 927.5 ns at -40 C, 937.1 ns at 85 C (yd) | `signoff sim signoff/notch.toml settling --corner ss_cold` | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none | calnotch, whole circuit on transistors | open: about 72 min of CPU at tt, the bench stops at 12 min in CI |
-| thd | <= -46 dBc | none | `bench/thd.sp` | open: about 25 min of CPU, the bench stops at 12 min in CI |
-| supply_current | <= 600 uA | 226.2 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
-| startup | <= 20 cycles | 15 cycles at tt and ff_hot; the run at ss_cold stops with "Timestep too small" | `signoff sim signoff/notch.toml startup --corner C` | open at ss_cold |
+| stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff sim signoff/notch.toml stability --corner tt,ss_cold,ff_hot` | met |
+| supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
+| startup | <= 20 cycles | 15 cycles at tt; ss_cold and ff_hot stop with "Timestep too small" at the fourth CLK rise | `signoff sim signoff/notch.toml startup --corner tt` (and `ss_cold,ff_hot`) | open |
+| settling | <= 400 ns | 977 ns at 85 C (yd; x2 614 ns); the run at -40 C stops at cycle 21 | `signoff sim signoff/notch.toml settling --corner ss_cold` | missed |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; a hand run at tt (`bench/run.sh calnotch tt`, truncation tolerance 7) stopped at cycle 197 and saved no waveform | calnotch, whole circuit on transistors | open: about 100 to 125 CPU-min a run |
+| thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
-The clock generator gives non-overlap gaps of 9.9, 11.5 and 8.7 ns and early phases of 5.3, 6.1 and 4.8 ns at tt,
-ss_cold and ff_hot (`bench/run.sh clkgen CORNER`). The detector decides correctly for +-0.2 mV and +-1 mV at all three
-corners with alternating `DET_SEL` (`bench/detector.sp`, hand runs). These two are block benches outside the locked
-rows.
+The clock generator gives non-overlap gaps of 9.9 to 10.9 ns at tt, 13.9 to 14.9 ns at ss_cold and 7.8 to 8.7 ns
+at ff_hot, with early phases 4.6, 6.7 and 3.6 ns ahead (`bench/run.sh clkgen CORNER`). The bootstrapped switch
+has at most 1.34 kOhm over 0.3 to 0.8 V at ss_cold (`bench/run.sh bootsw ss_cold`). These are block benches outside
+the locked rows.
+
+## Simulation cost
+
+Every MOSFET of the kit is a compiled Verilog-A model that ngspice evaluates at every Newton iteration, moving or
+not, at about 4.9 us each. The cost of a clock cycle is therefore the MOSFET count times the iterations of that
+cycle.
+
+| Block | MOSFETs before | MOSFETs now |
+|---|---|---|
+| clkgen | 252 | 121 |
+| xs and yd holds (shrot3, each) | 112 | 88 |
+| x2 (sh1) | 47 | 39 |
+| all-pass core (apcore) | 97 | 81 |
+| summer | 107 | 53 |
+| tone DAC | 90 | 27 |
+| detector | 217 | 201 |
+| input latches, buffers, mute switches | 106 | 86 |
+| VMID boosters | 0 | 20 |
+| bias | 10 | 10 |
+| notch_core in all | 1150 | 814 |
+
+| Run | Corner | Accepted points a cycle | CPU-s a cycle |
+|---|---|---|---|
+| before: core with logic at fixed levels, 8 cycles, truncation tolerance 7 | tt | 586 | 25.0 |
+| before: the same | ss_cold | 632 | 25.7 |
+| now: calnotch, first 12 cycles, truncation tolerance 7 | tt | 508 | 12.3 |
+| now: core with logic at fixed levels, 8 cycles, truncation tolerance 1 | tt | 936 | 28.7 |
+| now: the same | ss_cold | 1143 | 22.3 |
+
+The benches keep the truncation tolerance at 1, the XSPICE default, because runs at 7 stop more often (see
+`doc/failures.md`). calnotch then needs about 100 to 125 CPU-minutes against its budget of 12, so CI runs it for 4 minutes
+only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
+the CPU sum of the sign-off and of the whole CI.
 
 ## Running it
 
 You need the tools of this machine kind: ngspice 45 with OSDI and d_cosim (Icarus), Icarus Verilog, Python 3 with
-NumPy and Matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a
-`signoff run` that ends in SIGNOFF PASS is signed off.
+NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a `signoff run` that
+ends in SIGNOFF PASS is signed off. `make notch` installs Matplotlib for its plot on first use.
 
 Run the tests (unit tests of the measurement scripts, and the logic build):
 
@@ -64,7 +99,8 @@ make test
 ```
 
 Run the main job, the calibrated notch at the typical corner, with a plot of its measured response in
-`build/response_tt.png` (this takes over an hour of CPU, see Results):
+`build/response_tt.png`. It prints its progress in clock cycles; it takes about two hours of CPU and can stop
+with "Timestep too small" (see Results):
 
 ```
 make notch
@@ -82,9 +118,9 @@ bash .ci/run
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one block a file: `ota_fc`, `bias`, `bootsw`, `clkgen`, `gates`, `inlatch`, `ratio_array`, `apcore`, `shrot3`, `sh1`, `summer`, `tonedac`, `detector`, `notch_core` |
-| `rtl/` | `notch_cal.sv`, the calibration sequencer |
-| `bench/` | ngspice benches and their measurement scripts |
+| `ip/` | one block a file: `ota_fc`, `bias`, `bootsw`, `midboost`, `clkgen`, `gates`, `inlatch`, `ratio_array`, `apcore`, `shrot3`, `sh1`, `summer`, `tonedac`, `detector`, `notch_core` |
+| `rtl/` | `notch_cal.sv`, the calibration sequencer, and its reset test |
+| `bench/` | ngspice benches, their shared whole-circuit hookup `hookup.inc`, and their measurement scripts |
 | `tests/` | tests of the measurement scripts |
 | `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
 | `doc/` | design review table and design failure notes |
@@ -95,10 +131,10 @@ bash .ci/run
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IBIAS | input | 10 uA into the pin |
-| VMID, VG | input | mid-rail output level (VDD/2) and 0.3 V virtual-ground level |
+| VMID, VG | input | mid-rail output level (VDD/2) and 0.3 V virtual-ground level, each decoupled by 20 pF on chip; drive them through at most 6 kOhm (R C of 120 ns) |
 | CLK | input | 682.667 kHz, 0 to VDD; p1 while low, p2 while high |
 | RST_N | input | asynchronous reset, low active; calibration starts at release |
 | IN | input | analog input near VMID, 400 mVpp at most, through up to 2 kOhm |
 | OUT | output | filter output, valid at the end of p1 |
-| FORCE, TRIM_IN[4:0] | input | FORCE high skips calibration and applies TRIM_IN |
-| TRIM[4:0], CAL_DONE | output | trim code in use; high once calibration has finished |
+| FORCE, TRIM_IN[4:0] | input | FORCE high holds the calibration and applies TRIM_IN with the input live; its fall restarts the calibration |
+| TRIM[4:0], CAL_DONE | output | trim code in use; CAL_DONE is high once OUT is valid, 192 cycles after reset release or 16 cycles after FORCE rises |

@@ -86,3 +86,57 @@ whether its terminals move or not. A deck of ten switching inverters took 4.3 s 
 500 static inverters added took 242 s for the same 48,704 iterations, 4.9 us for each device and iteration. The
 cost of a clock cycle is therefore the number of MOSFETs times the Newton iterations of that cycle, and a block that
 idles, such as the detector outside its windows, costs as much as one that switches.
+
+## Stops that remain after the clock generator fix
+
+The rebuilt circuit still stops with "Timestep too small" at clock edges, named "vmid" or "cause unrecorded". The
+start-up deck stops at 5.147 us, the fourth CLK rise, at ss_cold and at ff_hot, every time it is run and with the
+truncation tolerance at 1 or 7. The reduced deck (whole core, logic at fixed levels, eight cycles at ss_cold, a
+diagnostic deck) showed the following, one run each, and every change of the circuit moves the stop:
+
+| Variant of the reduced deck | Result |
+|---|---|
+| as built, truncation tolerance 7 | stops at 2.97 us (P1 rise of cycle 2) |
+| ideal phase sources in place of the clock generator | runs through |
+| ideal switches in place of every bootstrapped switch | runs through |
+| old bootstrapped switch, or old-style VMID booster | stops at 2.97 us or 5.147 us |
+| no detector, or no tone DAC | stops at 4.44 us or 2.97 us |
+| rppd replaced by plain resistors | stops at 4.43 us |
+| phase drivers three times stronger, or 300 fF on each phase line | stops at 3.69 us or 87 ns |
+| VMID and VG through 1 Ohm | stops at 5.147 us |
+| truncation tolerance 1 | runs through |
+| KLU solver | stops at 10.29 us |
+| rshunt 1e12, gmin 1e-15, maximum step 5 ns or 10 ns | stops |
+| previous clock generator with the rest of the new circuit, tolerance 1 (start-up deck) | runs through eight cycles at ss_cold and ff_hot |
+| previous clock generator with RC delays in place of its delay cells, tolerance 1 (start-up deck) | stops at 6.61 us at tt |
+
+In the three of these stops whose last 40 ns were saved and read, no node left the rails by more than 0.2 V, so
+the delay-cell kick is not their cause. The runs that pass are kept with the truncation tolerance at 1, the XSPICE default, at about twice the
+CPU time. The remaining cause is not found and stays listed as `timestep_stops`.
+
+A bootstrapped switch that is on from power-up never precharges its boost capacitor. In the start-up deck the input
+switch is on from the first instant, and at 5.1 us its capacitor held 33 mV and its gate 0.81 V at ss_cold, so the
+xs input followed IN only weakly. The switch needs an off phase after power-up; this is listed as
+`static_bootstrap_start`.
+
+## Simulation cost: three attempts at the calnotch budget
+
+The budget is 12 CPU-minutes for calnotch, about 2.7 CPU-seconds a clock cycle.
+
+1. Clock generator. Rebuilt from 252 to 121 MOSFETs with three switching instants per clock edge. Its own 8-cycle
+   bench went from 25.9 to 7.9 CPU-s at tt, and the accepted points in the 50 ns after each edge from about 214
+   to about 160. In the whole circuit (12 cycles of calnotch at tt, truncation tolerance 7) the cost stayed at
+   14.4 CPU-s a cycle with the old switches.
+2. Device count. Bootstrapped switch 15 to 11 MOSFETs, one VMID booster per phase in place of three bootstrapped
+   switches, tone DAC 90 to 27, input latches 6 to 4. The core went from 1150 to 814 MOSFETs: 12.3 CPU-s a cycle
+   at tt (147 CPU-s for 12 cycles, 508 accepted points and 2690 Newton iterations a cycle), against 25 before.
+   With the truncation tolerance at 1, which the runs need (above), the cost is 22 to 29 CPU-s a cycle (the core
+   with logic at fixed levels, 8 cycles, ss_cold and tt).
+3. Numerical settings and the detector. Trapezoidal integration saved 14% of the iterations and stopped at
+   1.50 us; truncation tolerance 20, reltol 3e-4 and 1e-3 all stopped within the first cycle; itl4 and extra
+   clock breakpoints changed nothing. A leaner detector (141 MOSFETs in place of 201) gave a wrong decision in
+   bench/detector.sp at tt (decision 5 of 6, latch input +22 mV where -40 mV was due); its cause was not found
+   in the time left, and the change was withdrawn.
+
+calnotch stays at about 100 to 125 CPU-minutes, listed as `calnotch_cpu`. Every MOSFET costs at each iteration, so the next
+step is fewer devices in the detector and the rotating holds, and a clock generator that is both lean and robust.
