@@ -49,6 +49,10 @@ module notch_cal #(
   logic        muted;
   logic        done;
 
+  // register values after reset and after a restart: muted, tone at its first index, no strobe, search at START
+  localparam logic [9:0] STROBES_START = {TONE_START, 3'b001, 4'b0000};
+  localparam logic [26:0] SEARCH_START = {START, 6'd0, 3'd4, 5'd0, 5'd0, 3'd0, 1'b1, 1'b0};
+
   // tone samples sin(3 pi m / 4) as {sign, full, zero}: 0, +h, -f, +h, 0, -h, +f, -h
   function automatic logic [2:0] tone(input logic [2:0] index);
     case (index)
@@ -79,19 +83,9 @@ module notch_cal #(
   // tone and detector strobes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      tone_index <= TONE_START;
-      {dac_sign, dac_full, dac_zero} <= 3'b001;
-      det_az <= 1'b0;
-      det_cmp <= 1'b0;
-      det_sel <= 1'b0;
-      newer_positive <= 1'b0;
+      {tone_index, dac_sign, dac_full, dac_zero, det_az, det_cmp, det_sel, newer_positive} <= STROBES_START;
     end else if (restart || force_trim) begin
-      tone_index <= TONE_START;
-      {dac_sign, dac_full, dac_zero} <= 3'b001;
-      det_az <= 1'b0;
-      det_cmp <= 1'b0;
-      det_sel <= 1'b0;
-      newer_positive <= 1'b0;
+      {tone_index, dac_sign, dac_full, dac_zero, det_az, det_cmp, det_sel, newer_positive} <= STROBES_START;
     end else begin
       tone_index <= next_index;
       {dac_sign, dac_full, dac_zero} <= active ? tone(next_index) : 3'b001;
@@ -106,23 +100,9 @@ module notch_cal #(
   // binary search, MSB first
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= START;
-      count <= '0;
-      bit_index <= 3'd4;
-      code <= '0;
-      vote <= '0;
-      decisions <= '0;
-      muted <= 1'b1;
-      done <= 1'b0;
+      {state, count, bit_index, code, vote, decisions, muted, done} <= SEARCH_START;
     end else if (restart) begin
-      state <= START;
-      count <= '0;
-      bit_index <= 3'd4;
-      code <= '0;
-      vote <= '0;
-      decisions <= '0;
-      muted <= 1'b1;
-      done <= 1'b0;
+      {state, count, bit_index, code, vote, decisions, muted, done} <= SEARCH_START;
     end else if (force_trim && state != FORCED) begin
       // hold the sequencer; OUT is valid once the live input has settled
       state <= FORCED;
