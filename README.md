@@ -44,7 +44,7 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 | supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
 | startup | <= 20 cycles | 15 cycles at tt; ss_cold and ff_hot stop with "Timestep too small" at the fourth CLK rise | `signoff sim signoff/notch.toml startup --corner tt` (and `ss_cold,ff_hot`) | open |
 | settling | <= 400 ns | 977 ns at 85 C (yd; x2 614 ns); the run at -40 C stops at cycle 21 | `signoff sim signoff/notch.toml settling --corner ss_cold` | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; a hand run at tt (`bench/run.sh calnotch tt`, truncation tolerance 7) stopped at cycle 197 and saved no waveform | calnotch, whole circuit on transistors | open: about 100 to 125 CPU-min a run |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; a hand run of the calnotch deck at tt outside CI (truncation tolerance 1, 98 CPU-min) gave CAL_DONE after 192 cycles, code 18, notch -0.32% (255.18 kHz) and 48.3 dB | calnotch, whole circuit on transistors | open: about 100 to 125 CPU-min a run |
 | thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 

@@ -138,5 +138,6 @@ The budget is 12 CPU-minutes for calnotch, about 2.7 CPU-seconds a clock cycle.
    bench/detector.sp at tt (decision 5 of 6, latch input +22 mV where -40 mV was due); its cause was not found
    in the time left, and the change was withdrawn.
 
-calnotch stays at about 100 to 125 CPU-minutes, listed as `calnotch_cpu`. Every MOSFET costs at each iteration, so the next
+calnotch stays at about 100 to 125 CPU-minutes, listed as `calnotch_cpu`; one whole run at tt outside CI took 98
+CPU-minutes (5899 s) and calibrated to code 18 with the notch 0.32% low and 48.3 dB of attenuation. Every MOSFET costs at each iteration, so the next
 step is fewer devices in the detector and the rotating holds, and a clock generator that is both lean and robust.
