@@ -12,7 +12,9 @@ OTA output settling under full-scale steps
 VSQ in_src 0 PULSE({vdd/2-0.2} {vdd/2+0.2} {tramp+ts/4} 2n 2n {ts-2n} {2*ts})
 
 * The first eight cycles are left out of the measurement, which covers the start from 0 V.
-.tran 50n {tstop} uic
+* Cap the time step at 5 ns. A Newton failure ends the run with the kit's compiled models, and the
+* failures came on long steps that ran into a clock edge.
+.tran 5n {tstop} uic
 .save v(clk) v(xdut.x) v(xdut.x2) v(xdut.y) v(xdut.yd) v(out)
 
 .control

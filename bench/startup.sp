@@ -13,7 +13,9 @@ Start-up from a cold supply ramp, trim forced
 * input held at mid-supply
 VIN in_src 0 PWL(0 0 {tramp} {vdd/2})
 
-.tran 50n {tstop} uic
+* Cap the time step at 5 ns. A Newton failure ends the run with the kit's compiled models, and the
+* failures came on long steps that ran into a clock edge.
+.tran 5n {tstop} uic
 .save v(vdd) v(clk) v(out)
 
 .control

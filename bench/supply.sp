@@ -12,7 +12,9 @@ Supply current with the clock running, trim forced
 * 0.2 V peak at 64 kHz
 VT6 in_src 0 SIN({vdd/2} 0.2 {6*fs/64})
 
-.tran 50n {tstop} uic
+* Cap the time step at 5 ns. A Newton failure ends the run with the kit's compiled models, and the
+* failures came on long steps that ran into a clock edge.
+.tran 5n {tstop} uic
 .save v(clk) i(VDD)
 
 * Measure inside the control block. A .meas line beside a control-block run makes batch ngspice run the

@@ -13,7 +13,9 @@ Harmonic distortion at 64 kHz, trim forced
 VT6 in_src 0 SIN({vdd/2} 0.2 {6*fs/64})
 
 * The record begins after 24 cycles, which covers the start from 0 V.
-.tran 50n {tstop} uic
+* Cap the time step at 10 ns. A Newton failure ends the run with the kit's compiled models, and the
+* failures came on long steps that ran into a clock edge.
+.tran 10n {tstop} uic
 .save v(clk) v(out)
 
 .control

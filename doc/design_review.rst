@@ -104,9 +104,12 @@ in ``signoff/pending``.
        generator keeps every node within the rails by 0.1 V. The stops did not end there: with the truncation
        tolerance at 7 the reduced deck still stops at clock edges at ss_cold unless either the clock generator or
        every bootstrapped switch is replaced by an ideal stand-in, and with the tolerance at the XSPICE default of
-       1 it runs through. The decks keep that default.
-     - Every whole-circuit run in CI at every corner and seed: still open, listed in ``signoff/pending`` for each
-       row whose runs stop.
+       1 it runs through. The decks keep that default. Why any stop is final: the kit's compiled models restart a
+       failed time point from the diverged iterate, so one Newton failure ends the run. The failures came on long
+       steps into a clock edge, and the benches now cap the step at 5 or 10 ns; the start-up runs at ss_cold and
+       ff_hot, the settling run at -40 C and whole calnotch runs at tt and ss_cold then finish.
+     - Hand runs of the bench decks listed in the failure notes, and the start-up and settling rows in CI. Still open
+       as ``timestep_stops``: at the truncation tolerance of 7 a 10-cycle calnotch deck still stops.
    * - LR2
      - Simulation cost of 15 to 37 CPU-seconds a clock cycle; calnotch 72 to 175 CPU-minutes.
      - blocking

@@ -39,8 +39,12 @@ XIAZ AZB AZ VDD VSS inv
 XICM CMPB CMP VDD VSS inv
 
 * input mute: the xs capacitors sample VMID instead of IN
-XSIN IN XIN LIVE VDD VSS bootsw
-XSMU VMID XIN MUTED VDD VSS bootsw
+* The xs capacitors take XIN only in p2, so both switches open in every p1. A switch that stayed on from
+* power-up (the input under FORCE) would never charge its boost capacitor.
+XGIN MUTED P2B INON VDD VSS nor2
+XGMU LIVE P2B MUON VDD VSS nor2
+XSIN IN XIN INON VDD VSS bootsw
+XSMU VMID XIN MUON VDD VSS bootsw
 
 * x[n] hold with the tone injected into its summing node; xs capacitor i samples on the yd strobe of i-1
 XXS XIN X SX VG YD_S2 YD_S0 YD_S1 YD_SE2 YD_SE0 YD_SE1 XS_F0 XS_F1 XS_F2 XS_FE0 XS_FE1 XS_FE2

@@ -42,9 +42,9 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 |---|---|---|---|---|
 | stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff sim signoff/notch.toml stability --corner tt,ss_cold,ff_hot` | met |
 | supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
-| startup | <= 20 cycles | 15 cycles at tt; ss_cold and ff_hot stop with "Timestep too small" at the fourth CLK rise | `signoff sim signoff/notch.toml startup --corner tt` (and `ss_cold,ff_hot`) | open |
-| settling | <= 400 ns | 977 ns at 85 C (yd; x2 614 ns); the run at -40 C stops at cycle 21 | `signoff sim signoff/notch.toml settling --corner ss_cold` | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; a hand run of the calnotch deck at tt outside CI (truncation tolerance 1, 98 CPU-min) gave CAL_DONE after 192 cycles, code 18, notch -0.32% (255.18 kHz) and 48.3 dB | calnotch, whole circuit on transistors | open: about 100 to 125 CPU-min a run |
+| startup | <= 20 cycles | 15 cycles at tt, 13 at ss_cold, 15 at ff_hot | `signoff sim signoff/notch.toml startup --corner tt,ff_hot`; ss_cold from a hand run of `bench/startup.sp` | met |
+| settling | <= 400 ns | 938.5 ns at -40 C and 977 ns at 85 C (yd; x2 614 ns at 85 C) | a hand run of `bench/settling.sp` before the p2 input switch (-40 C); `signoff sim signoff/notch.toml settling --corner ss_cold` (85 C, before the step cap) | missed |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI gave CAL_DONE after 192 cycles and code 18, with the notch -0.320% (255.18 kHz) and 48.3 dB at tt, -0.342% and 47.3 dB at ss_cold (netlist before the p2 input switch) | calnotch, whole circuit on transistors | open: 87 to 95 CPU-min a run |
 | thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
@@ -81,9 +81,9 @@ cycle.
 | now: core with logic at fixed levels, 8 cycles, truncation tolerance 1 | tt | 936 | 28.7 |
 | now: the same | ss_cold | 1143 | 22.3 |
 
-The benches keep the truncation tolerance at 1, the XSPICE default, because runs at 7 stop more often (see
-`doc/failures.md`). calnotch then needs about 100 to 125 CPU-minutes against its budget of 12, so CI runs it for 4 minutes
-only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
+The benches keep the truncation tolerance at 1, the XSPICE default, and cap the time step at 5 or 10 ns, because
+with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs 87 to
+95 CPU-minutes against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
 the CPU sum of the sign-off and of the whole CI.
 
 ## Running it
@@ -99,8 +99,7 @@ make test
 ```
 
 Run the main job, the calibrated notch at the typical corner, with a plot of its measured response in
-`build/response_tt.png`. It prints its progress in clock cycles; it takes about two hours of CPU and can stop
-with "Timestep too small" (see Results):
+`build/response_tt.png`. It prints its progress in clock cycles and takes about 90 minutes of CPU:
 
 ```
 make notch

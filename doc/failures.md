@@ -115,9 +115,43 @@ the delay-cell kick is not their cause. The runs that pass are kept with the tru
 CPU time. The remaining cause is not found and stays listed as `timestep_stops`.
 
 A bootstrapped switch that is on from power-up never precharges its boost capacitor. In the start-up deck the input
-switch is on from the first instant, and at 5.1 us its capacitor held 33 mV and its gate 0.81 V at ss_cold, so the
-xs input followed IN only weakly. The switch needs an off phase after power-up; this is listed as
-`static_bootstrap_start`.
+switch was on from the first instant, and at 5.1 us its capacitor held 33 mV and its gate 0.81 V at ss_cold, so the
+xs input followed IN only weakly and OUT was still moving after 36 cycles. The xs capacitors take XIN only in p2, so
+the input and mute switches are now enabled in p2 alone and recharge in every p1. The start-up deck at ss_cold then
+settles in 13 cycles.
+
+## Timestep too small: why one Newton failure ends the run
+
+The kit's MOSFETs run as compiled models (OSDI). When a time point fails to converge, ngspice halves its step by
+eight and tries again, and the built-in device models start the retry from voltages predicted out of their own
+state history. The compiled models read the previous solution vector instead, and after a failed attempt that
+vector holds the last, diverged iterate. Every retry then starts from the same diverged point, so the step shrinks
+to about 1e-19 s, each attempt using its 100 iterations (400 with itl4=400), and the run ends. This agrees with all
+that was seen: a stop never recovers, the named node is the first in the equation order, and any change of the
+circuit or the tolerances moves the stop. It is read from the ngspice source and the run logs; no minimal deck was
+built to show it alone.
+
+So one Newton failure anywhere is enough, and the failures came on long steps. The start-up deck at ss_cold had
+stepped 50 ns at a time through the quiet half period and failed on the first step after the CLK breakpoint at
+5.147 us. With the step capped at 20 ns, 10 ns or 5 ns the same deck ran past that instant, with half the Newton
+iterations (20,514 at 20 ns against 39,512 up to the stop). The benches now cap the step at 5 ns (start-up,
+settling, supply) or 10 ns (calnotch, thd). The 5 ns cap cost 9% in ten cycles of calnotch at tt, and the whole
+calnotch run with the 10 ns cap took less CPU than before. With the cap, runs that had stopped finish (hand runs of
+the bench decks outside CI):
+
+| Run (truncation tolerance 1) | Before | With the step cap |
+|---|---|---|
+| start-up, ss_cold | stop at 5.147 us | 36 cycles, 13 cycles to settle (with the p2 input switch) |
+| start-up, ff_hot | stop at 5.147 us | 36 cycles, 15 cycles to settle |
+| settling, ss_cold, -40 C | stop at 31.5 us | to the end, yd 938.5 ns |
+| calnotch, tt, input switch on from unmute | to the end (98 CPU-min) | to the end, 86.5 CPU-min, code 18, -0.320%, 48.3 dB |
+| calnotch, ss_cold, input switch on from unmute | stop at 317.9 us (first review) | to the end, 94.9 CPU-min, code 18, -0.342%, 47.3 dB |
+
+The cap does not make every deck safe. At the truncation tolerance of 7 the 10-cycle calnotch deck with a 10 ns cap
+still stops at 0.748 us, 15 ns after the first CLK rise, where the new phase rises and its switches boost. With
+ideal phase sources in place of the clock generator, or ideal switches in place of the bootstrapped switches, the
+same deck runs through (diagnostic decks), so the clock generator's edges and the switches' turn-on are where a
+step is still too long for Newton. Those two blocks stay the open part of `timestep_stops`.
 
 ## Simulation cost: three attempts at the calnotch budget
 
