@@ -42,8 +42,8 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 |---|---|---|---|---|
 | stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff sim signoff/notch.toml stability --corner tt,ss_cold,ff_hot` | met |
 | supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
-| startup | <= 20 cycles | 15 cycles at tt, 13 at ss_cold, 15 at ff_hot | `signoff sim signoff/notch.toml startup --corner tt,ff_hot`; ss_cold from a hand run of `bench/startup.sp` | met |
-| settling | <= 400 ns | 938.5 ns at -40 C and 977 ns at 85 C (yd; x2 614 ns at 85 C) | a hand run of `bench/settling.sp` before the p2 input switch (-40 C); `signoff sim signoff/notch.toml settling --corner ss_cold` (85 C, before the step cap) | missed |
+| startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 63aefb0 | met |
+| settling | <= 400 ns | 938.0 ns at -40 C and 980.6 ns at 85 C (yd) | `signoff run` in CI on 63aefb0 | missed |
 | function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI gave CAL_DONE after 192 cycles and code 18, with the notch -0.320% (255.18 kHz) and 48.3 dB at tt, -0.342% and 47.3 dB at ss_cold (netlist before the p2 input switch) | calnotch, whole circuit on transistors | open: 87 to 95 CPU-min a run |
 | thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
