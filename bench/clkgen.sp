@@ -152,7 +152,7 @@ let node_high = -10
 let node_low = 10
 set node_high_at = none
 set node_low_at = none
-foreach n clk p1 p1e p2 p2e xf0 xf1 xf2 xfe0 xfe1 xfe2 ys0 ys1 ys2 yse0 yse1 yse2 yf0 yf1 yf2 yfe0 yfe1 yfe2 x1.ramp1 x1.dly1_b x1.dly1 x1.ramp2 x1.dly2_b x1.dly2 x1.p2_b x1.p2e_b x1.p_none x1.pe_none x1.pe_any x1.fe_off x1.reset_b x1.next1 x1.next2 x1.next1_b x1.next2_b x1.next0_b x1.frame0_b x1.frame1_b x1.frame2_b x1.xp1.mid x1.xp1e.mid x1.xp2n.mid x1.xp2en.mid x1.xgap.mid x1.xgape.mid x1.xfeo.mid x1.xrst.mid x1.xl0n.mid
+foreach n clk p1 p1e p2 p2e xf0 xf1 xf2 xfe0 xfe1 xfe2 ys0 ys1 ys2 yse0 yse1 yse2 yf0 yf1 yf2 yfe0 yfe1 yfe2 x1.ramp1 x1.dly1_b x1.dly1 x1.ramp2 x1.dly2_b x1.dly2 x1.p2e_b x1.p_none x1.pe_none x1.fe_off x1.next1 x1.next2 x1.next1_b x1.next2_b x1.next0_b x1.reset_b x1.frame0_b x1.frame1_b x1.frame2_b x1.xp1.mid x1.xp2.mid x1.xp1e.mid x1.xp2en.mid x1.xgap.mid x1.xgape.mid x1.xfeo.mid x1.xl0n.mid x1.xrst.mid
   let top = vecmax(v($n)) - vsup
   let bottom = vecmin(v($n))
   if top > node_high

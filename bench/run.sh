@@ -12,6 +12,11 @@ case $corner in
   ff_hot) process=ff; passive=bcs; vdd=1.32; temp=85 ;;
   *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
+# refuse a path with capitals
+# ngspice reads the deck in lower case, so the d_cosim path would miss, and the run would go on without logic.
+case $root in
+  *[A-Z]*) echo "the project path $root has capitals, which ngspice folds; use a path in lower case" >&2; exit 2 ;;
+esac
 folder=$root/build/run/${bench}_$corner
 mkdir -p "$folder"
 

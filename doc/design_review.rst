@@ -30,15 +30,16 @@ in ``signoff/pending``.
      - blocking
      - The detector samples OUT onto capacitors whose top plates sit at VG and compares the charges in a PMOS
        pair at 0.3 V.
-     - ``bench/detector.sp`` at ss_cold: tail VSD 178 mV against VDSAT 141 mV, and every decision right at
-       +-0.2 mV and +-1 mV (hand run, schematic).
+     - ``bench/detector.sp`` at ss_cold: tail VSD at least 152 mV against VDSAT 141 mV (300 mV at the decision),
+       and every decision right at +-0.2 mV and +-1 mV (hand run, schematic, 81-MOSFET detector).
    * - DR3
      - Offset storage with a gain of 20 leaves the latch offset at 0.47 mV input-referred, above the 0.35 mV per
        step at 1.08 V.
      - blocking
      - Two stored preamplifier stages ahead of the StrongARM latch, gain 197 to 291 over the corners.
-     - ``bench/detector.sp``: offset -30, -7 and -175 uV at tt, ss_cold and ff_hot; -42, -22, -6 uV for three
-       mismatch seeds at tt. The ff_hot figure misses the 0.1 mV budget and is chopped by the alternating vote.
+     - ``bench/detector.sp`` with the 81-MOSFET detector: offset +59, +1 and -78 uV at tt, ss_cold and ff_hot, gain
+       223, 338 and 207 (the previous detector gave -30, -7 and -175 uV, and -42, -22, -6 uV for three mismatch seeds
+       at tt; mismatch was not run for the new one). The offset is chopped by the alternating vote.
        The calnotch notch row with samples = 3 covers the whole loop; it does not finish in CI yet.
    * - DR4
      - CAL_DONE two cycles after unmute, while OUT still rings from the tone, put the zero 2.4% off.
@@ -114,9 +115,10 @@ in ``signoff/pending``.
      - Simulation cost of 15 to 37 CPU-seconds a clock cycle; calnotch 72 to 175 CPU-minutes.
      - blocking
      - Each MOSFET costs about 4.9 us at every Newton iteration whether it moves or not, so devices were cut where
-       the function allows: clock generator 252 to 121, bootstrapped switch 15 to 11, shared VMID boosters, tone
-       DAC 90 to 27, input latches 6 to 4 each. The whole core went from 1150 to 814 MOSFETs. The budget of 12
-       CPU-minutes for calnotch is still missed.
+       the function allows: clock generator 252 to 99, bootstrapped switch 15 to 11, shared VMID boosters, tone
+       DAC 90 to 27, detector 217 to 81, input latches 6 to 4 each. The whole core went from 1150 to 680 MOSFETs.
+       The budget of 12 CPU-minutes for calnotch is still missed: with ideal phases and switches the rest of the
+       core alone needs 5.4 CPU-s a cycle at reltol 1e-4 against 2.7 (diagnostic decks, failure notes).
      - ``bench/run.sh`` prints CPU and CPU per cycle; ``.ci/run`` prints the CPU sums; the README cost table.
        Listed as ``calnotch_cpu``.
    * - LR3

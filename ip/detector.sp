@@ -32,46 +32,53 @@ Cwoutp OUTP VSS 2f  $ estimated wire load
 Cwoutn OUTN VSS 2f  $ estimated wire load
 .ends det_strongarm
 
-* Inverter with a current-limited fall of about 20 mV/ns. A switch opened this slowly
-* returns its channel charge in proportion to the capacitance on either side, so the small
-* preamplifier input node does not take half of it.
-.subckt det_slowinv A Y VBN VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ fast rise
-XN Y A mid VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited fall
-XI mid VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, a twentieth of the NMOS bias unit
-XC Y VSS cap_cmim w=3.6u l=3.6u  $ 20 fF sets the ramp with the limited current
-.ends det_slowinv
+* NOR gate with a low threshold on A, high only once A is well below the cut-off of a switch
+* at VG
+.subckt det_lownor A B Y VDD VSS
+XPA mid A VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, pulls the threshold near the NMOS VT
+XPB Y B mid VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, pulls the threshold near the NMOS VT
+XNA Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ strong
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ opens XY as soon as DET_CMP falls
+.ends det_lownor
 
-* Inverter with a low threshold, high only once its input is well below the cut-off of a
-* switch at VG
-.subckt det_lowinv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, pulls the threshold near the NMOS VT
-XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ strong
-.ends det_lowinv
+* NOR gate with a weak pull-down, falling in about 0.6 ns. The switches on its output open
+* slowly, so their channel charge divides more by capacitance than by edge speed.
+.subckt det_slownor A B Y VDD VSS
+XPA mid A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ same as nor2
+XPB Y B mid VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ same as nor2
+XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, for the slow fall
+XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, for the slow fall
+.ends det_slownor
 
 .subckt detector OUT VMID VG P1 P1E DET_SEL DET_AZ DET_CMP DET VBP VBPC VBNC VBN VDD VSS
 
-* sample OUT onto two capacitors, top plates toward the preamplifier
+* sampling capacitors
 XCA topa bota cap_cmim w=18.2u l=18.2u  $ 0.5 pF, kT/C of 91 uV per sample at 27 C
 XCB topb botb cap_cmim w=18.2u l=18.2u  $ 0.5 pF, kT/C of 91 uV per sample at 27 C
 
-* drive the bottom plates from OUT while sampling, from VMID otherwise
-XSOA OUT bota smpa VDD VSS bootsw
-XSOB OUT botb smpb VDD VSS bootsw
-XSMA VMID bota mida VDD VSS bootsw
-XSMB VMID botb midb VDD VSS bootsw
+* Bottom plates switch between OUT and VMID through PMOS devices whose n-well sits at VMID. The
+* bottom plate stays within a few tens of mV of VMID, so VSS on the gate turns them on without a boost.
+XSO OUT smpb com VMID sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 33 kOhm at ss_cold, in series with XSA or XSB
+XSA com olda bota VMID sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ same as XSO
+XSB com oldb botb VMID sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ same as XSO
+XMA bota DET_AZ VMID VMID sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 66 kOhm at ss_cold, settles within the compare cycle
+XMAO bota oldb VMID VMID sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same as XMA
+XMB botb DET_AZ VMID VMID sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same as XMA
+XMBO botb olda VMID VMID sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ same as XMA
 
-* hold the sampled top plate at VG until P1E falls
-XTA topa tpa VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ settles the top plate in a few ns
-XTB topb tpb VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ settles the top plate in a few ns
+* Place the older capacitor on INN and the newer on the shared node TOPN. XNA and XNB are wider
+* than the other switches, so the charge they draw on closing cancels most of what XPA or XPB
+* leaves on a capacitor as it becomes the older one.
+XNA inn olda topa VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 ad=0.078p as=0.078p pd=1.14u ps=1.14u  $ half again the minimum width
+XNB inn oldb topb VSS sg13_lv_nmos w=0.23u l=0.13u ng=1 ad=0.078p as=0.078p pd=1.14u ps=1.14u  $ half again the minimum width
+XPA topn oldb topa VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
+XPB topn olda topb VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
 
-* The older capacitor stays on INN from the selection change until the compare has been
-* made. Its charge then shares only with inputs that already hold nearly its own voltage,
-* so the DC level of OUT does not leak into the comparison.
-XNA inn olda topa VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
-XNB inn oldb topb VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
-XPA inp newa topa VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
-XPB inp newb topb VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
+* hold the newer top plate at VG until P1E falls
+XT topn azs VG VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ settles the top plate in a few ns
+
+* connect TOPN to INP in the compare cycle once the equaliser is off
+XY inp newer topn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
 XEQ inp eq inn VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, for the least charge injection
 
 * amplify and store the first-stage output offset
@@ -91,67 +98,39 @@ XZLN ln azs VG VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98
 
 * decide, then hold DET until the next compare
 XL lp ln la lb ckb VDD VSS det_strongarm
-XSRA lb qb q VDD VSS nor2
-XSRB la q qb VDD VSS nor2
-XDO qb DET VDD VSS inv
+XSRA lb qb DET VDD VSS nor2
+XSRB la DET qb VDD VSS nor2
 
-* select the older capacitor without overlap, so the two top plates never meet on INN
-XSI DET_SEL selb VDD VSS inv
-XOA selb oldbd olda VDD VSS nor2
-XOB DET_SEL oldad oldb VDD VSS nor2
-XDA1 olda olda1 VDD VSS inv
-XDA2 olda1 olda2 VDD VSS inv
-XDA3 olda2 olda3 VDD VSS inv
-XDA4 olda3 oldad VDD VSS inv
-XDB1 oldb oldb1 VDD VSS inv
-XDB2 oldb1 oldb2 VDD VSS inv
-XDB3 oldb2 oldb3 VDD VSS inv
-XDB4 oldb3 oldbd VDD VSS inv
+* Select the older capacitor without overlap. The weak SEL inverter delays the turn-on side of
+* the swap, so XY is open before TOPN reaches the other capacitor.
+XSIP selb DET_SEL VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, for the delay
+XSIN selb DET_SEL VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak, for the delay
+XOA selb oldb olda VDD VSS det_slownor
+XOB DET_SEL olda oldb VDD VSS det_slownor
 
-* connect the newer capacitor to INP during compare, once the equaliser is off
-XGPA DET_CMP oldb eqoff newab VDD VSS nand3
-XGPA2 newab newa VDD VSS inv
-XGPB DET_CMP olda eqoff newbb VDD VSS nand3
-XGPB2 newbb newb VDD VSS inv
-
-* sample into the newer capacitor in p1 of the auto-zero window
-XGSA DET_AZ P1 oldb smpab VDD VSS nand3
-XGSA2 smpab smpa VDD VSS inv
-XGSB DET_AZ P1 olda smpbb VDD VSS nand3
-XGSB2 smpbb smpb VDD VSS inv
-XGTA DET_AZ P1E oldb tpab VDD VSS nand3
-XGTA2 tpab tpa VDD VSS inv
-XGTB DET_AZ P1E olda tpbb VDD VSS nand3
-XGTB2 tpbb tpb VDD VSS inv
-XGMA DET_AZ oldb mida VDD VSS nand2
-XGMB DET_AZ olda midb VDD VSS nand2
-
-* open the offset storage on P1E
+* strobes of the auto-zero and compare cycles
 XGZ DET_AZ P1E azsb VDD VSS nand2
 XGZ2 azsb azs VDD VSS inv
-
-* Equalise INP to the older capacitor from the selection change until the compare starts,
-* so the first stage has settled long before its offset is stored. The equaliser closes only
-* once INP has left the newer capacitor and INN has reached the older one, and it ramps
-* down when the compare starts.
-XGC1 DET_CMP cmpd1 VDD VSS inv
-XGC2 cmpd1 cmpd2 VDD VSS inv
-XGC3 cmpd2 cmpd3 VDD VSS inv
-XGC4 cmpd3 cmpd VDD VSS inv
-XGN olda oldb between VDD VSS nor2
-XGE1 cmpd between eqen VDD VSS nor2
-XGE2 eqen eqn VDD VSS inv
-XGE3 eqn eq VBN VDD VSS det_slowinv
-XGEO eq eqoff VDD VSS det_lowinv
-
-* fire the latch in p1 of the compare window
+XGS DET_AZ P1 smpb VDD VSS nand2
 XGL DET_CMP P1 ckb VDD VSS nand2
+
+* Ramp the equaliser gate at about 25 mV/ns both ways. The slow fall returns its channel charge
+* in proportion to the capacitance on either side, and the slow rise closes it only after XY
+* has opened.
+XEP eq DET_CMP eqsrc VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited rise
+XEPI eqsrc VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, a twentieth of the PMOS bias unit
+XEN eq DET_CMP eqsnk VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited fall
+XENI eqsnk VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, a twentieth of the NMOS bias unit
+XCEQ eq VSS cap_cmim w=3.6u l=3.6u  $ 20 fF sets the ramp with the limited current
+XGC DET_CMP cmpb VDD VSS inv
+XGN eq cmpb newer VDD VSS det_lownor
 
 * add estimated wire loads
 Cwtopa topa VSS 5f
 Cwtopb topb VSS 5f
 Cwbota bota VSS 5f
 Cwbotb botb VSS 5f
+Cwtopn topn VSS 3f
 Cwinp inp VSS 3f
 Cwinn inn VSS 3f
 Cwi2p i2p VSS 2f

@@ -44,12 +44,14 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 | supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
 | startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 63aefb0 | met |
 | settling | <= 400 ns | 938.0 ns at -40 C and 980.6 ns at 85 C (yd) | `signoff run` in CI on 63aefb0 | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI gave CAL_DONE after 192 cycles and code 18, with the notch -0.320% (255.18 kHz) and 48.3 dB at tt, -0.342% and 47.3 dB at ss_cold (netlist before the p2 input switch) | calnotch, whole circuit on transistors | open: 87 to 95 CPU-min a run |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI gave CAL_DONE after 192 cycles and code 18, with the notch -0.320% (255.18 kHz) and 48.3 dB at tt, -0.342% and 47.3 dB at ss_cold (netlist before the p2 input switch, the present detector and the present clock generator) | calnotch, whole circuit on transistors | open: over an hour of CPU a run |
 | thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
-The clock generator gives non-overlap gaps of 9.9 to 10.9 ns at tt, 13.9 to 14.9 ns at ss_cold and 7.8 to 8.7 ns
-at ff_hot, with early phases 4.6, 6.7 and 3.6 ns ahead (`bench/run.sh clkgen CORNER`). The bootstrapped switch
+The clock generator gives non-overlap gaps of 10.0 to 11.1 ns at tt, 14.0 to 15.0 ns at ss_cold and 7.9 to 8.8 ns
+at ff_hot, with early phases 4.5 to 4.9, 6.6 to 7.1 and 3.4 to 3.9 ns ahead (`bench/run.sh clkgen CORNER`). The
+detector makes every decision right in `bench/run.sh detector CORNER`, with a gain of 223, 338 and 207 ahead of the
+latch and an offset of +59, +1 and -78 uV at tt, ss_cold and ff_hot (no mismatch). The bootstrapped switch
 has at most 1.34 kOhm over 0.3 to 0.8 V at ss_cold (`bench/run.sh bootsw ss_cold`). These are block benches outside
 the locked rows.
 
@@ -61,17 +63,17 @@ cycle.
 
 | Block | MOSFETs before | MOSFETs now |
 |---|---|---|
-| clkgen | 252 | 121 |
+| clkgen | 252 | 99 |
 | xs and yd holds (shrot3, each) | 112 | 88 |
 | x2 (sh1) | 47 | 39 |
 | all-pass core (apcore) | 97 | 81 |
 | summer | 107 | 53 |
 | tone DAC | 90 | 27 |
-| detector | 217 | 201 |
+| detector | 217 | 81 |
 | input latches, buffers, mute switches | 106 | 86 |
 | VMID boosters | 0 | 20 |
 | bias | 10 | 10 |
-| notch_core in all | 1150 | 814 |
+| notch_core in all | 1150 | 680 |
 
 | Run | Corner | Accepted points a cycle | CPU-s a cycle |
 |---|---|---|---|
@@ -80,10 +82,11 @@ cycle.
 | now: calnotch, first 12 cycles, truncation tolerance 7 | tt | 508 | 12.3 |
 | now: core with logic at fixed levels, 8 cycles, truncation tolerance 1 | tt | 936 | 28.7 |
 | now: the same | ss_cold | 1143 | 22.3 |
+| now, with the 81-MOSFET detector and 99-MOSFET clock generator: calnotch, first 12 cycles, truncation tolerance 1 | tt | 1067 | 20.8 |
 
 The benches keep the truncation tolerance at 1, the XSPICE default, and cap the time step at 5 or 10 ns, because
-with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs 87 to
-95 CPU-minutes against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
+with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs over an
+hour of CPU against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
 the CPU sum of the sign-off and of the whole CI.
 
 ## Running it

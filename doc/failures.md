@@ -175,3 +175,48 @@ The budget is 12 CPU-minutes for calnotch, about 2.7 CPU-seconds a clock cycle.
 calnotch stays at about 100 to 125 CPU-minutes, listed as `calnotch_cpu`; one whole run at tt outside CI took 98
 CPU-minutes (5899 s) and calibrated to code 18 with the notch 0.32% low and 48.3 dB of attenuation. Every MOSFET costs at each iteration, so the next
 step is fewer devices in the detector and the rotating holds, and a clock generator that is both lean and robust.
+
+## Simulation cost: a fourth attempt, and the floor of the simulator
+
+The detector went from 201 to 81 MOSFETs. Its bottom plates switch between OUT and VMID through single PMOS devices
+in an n-well at VMID, since OUT stays within a few tens of mV of VMID at the strobes, and the newer capacitor reaches
+the preamplifier through one shared top-plate switch. The equaliser gate ramps at about 25 mV/ns from a limited
+current, which replaces the delay chains of the old selection logic. `bench/detector.sp` gives no wrong decision at
+tt, ss_cold and ff_hot, with offsets of +59, +1 and -78 uV (-30, -7 and -175 uV before). With OUT held steady the
+offset is +89 uV at tt, close to the 0.1 mV budget; mismatch and noise were not run for it.
+
+The clock generator went from 121 to 99 MOSFETs. P2 is a NOR of the two squarer outputs, and each rotating output is
+driven through a pass device from its phase. Outside its phase an output is pulled low in the gap and then held by
+its capacitance for up to half a period, which the window check of `bench/clkgen.sp` passes at every corner.
+
+A bootstrapped switch with its hold device gated from the boost capacitor's top plate (10 MOSFETs) let the 12-cycle
+calnotch deck run through at the truncation tolerance of 7 at tt, but it draws 2.9 uA in every switch that is off and
+took 3.7% more Newton iterations, so it was not taken.
+
+Figures from 12 cycles of the calnotch deck (its stop time cut to 10 cycles after reset release; diagnostic decks,
+one run each, with other runs on the machine, which moves CPU seconds by up to 15%):
+
+| Deck | Accepted points a cycle | Newton iterations | CPU-s a cycle |
+|---|---|---|---|
+| as committed before, truncation tolerance 1 | 1100 | 56,692 | 23.0 |
+| new detector and clock generator, truncation tolerance 1 | 1067 | 54,014 | 20.8 |
+| the same, truncation tolerance 7 | | | runs through at tt and ff_hot, stops at 2.22 us at ss_cold |
+| ideal phases and ideal switches (448 MOSFETs), truncation tolerance 7 | 550 | 25,495 | 5.4 |
+| the same, truncation tolerance 1 | | | 8.9 |
+| the same, reltol 1e-3, truncation tolerance 7 | | | 2.9 (2.2 with a 50 ns step cap) |
+| ideal phases, everything else as committed before, reltol 1e-3, truncation tolerance 7 | | | 4.2 (3.8 with a 50 ns step cap) |
+
+The new blocks cut the MOSFETs by 17% but not the iterations, so the cost falls by about a fifth. The floor row
+shows why the budget is not reached this way: with every switch and phase ideal, the OTAs, detector, tone DAC and
+input latches alone need 5.4 CPU-s a cycle at reltol 1e-4, twice the 2.7 that 12 CPU-minutes allow. About 310 of the
+550 points of a cycle fall in the 20 ns after the two CLK edges, in clusters at the early phase, the late phase and
+the new phase. Only a looser reltol brings the floor under the budget, and with the transistor clock generator every
+deck at reltol 1e-3 stops (tt 15 ns into the power-up, ss_cold at 1.48 us, ff_hot at 2.21 us), while with ideal
+phases it runs through. At ss_cold the remaining stop at the truncation tolerance of 7 also goes with ideal phases
+(with the previous detector),
+and neither itl4 = 100 nor a 5 ns step cap moves it. The clock generator's edges, which carry no breakpoint, are
+therefore where the remaining stops and most of the cost sit.
+
+A project path with capitals breaks the logic silently. ngspice reads the deck in lower case, so the d_cosim path
+misses, the logic is left out with only a warning, and the circuit runs with its logic inputs floating. Three whole
+calnotch runs were lost to it. `bench/run.sh` now refuses such a path.
