@@ -40,11 +40,11 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff sim signoff/notch.toml stability --corner tt,ss_cold,ff_hot` | met |
-| supply_current | <= 600 uA | 226.0 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` | met |
-| startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 63aefb0 | met |
-| settling | <= 400 ns | 938.0 ns at -40 C and 980.6 ns at 85 C (yd) | `signoff run` in CI on 63aefb0 | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI gave CAL_DONE after 192 cycles and code 18, with the notch -0.320% (255.18 kHz) and 48.3 dB at tt, -0.342% and 47.3 dB at ss_cold (netlist before the p2 input switch, the present detector and the present clock generator) | calnotch, whole circuit on transistors | open: over an hour of CPU a run |
+| stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff run` in CI on 817b93b | met |
+| supply_current | <= 600 uA | 226.2 uA at tt | `signoff run` in CI on 817b93b | met |
+| startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 817b93b | met |
+| settling | <= 400 ns | 948.0 ns at -40 C and 990.4 ns at 85 C (yd) | `signoff run` in CI on 817b93b | missed |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI on 817b93b gave CAL_DONE after 192 cycles and code 18 at every corner, with the notch -0.322% (255.17 kHz) and 48.3 dB at tt, -0.344% and 47.4 dB at ss_cold, -0.273% and 49.3 dB at ff_hot (no mismatch) | calnotch, whole circuit on transistors | open: 74 to 89 CPU-min a run |
 | thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
@@ -85,8 +85,8 @@ cycle.
 | now, with the 81-MOSFET detector and 99-MOSFET clock generator: calnotch, first 12 cycles, truncation tolerance 1 | tt | 1067 | 20.8 |
 
 The benches keep the truncation tolerance at 1, the XSPICE default, and cap the time step at 5 or 10 ns, because
-with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs over an
-hour of CPU against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
+with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs 74 to
+89 CPU-minutes against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
 the CPU sum of the sign-off and of the whole CI.
 
 ## Running it
@@ -102,7 +102,7 @@ make test
 ```
 
 Run the main job, the calibrated notch at the typical corner, with a plot of its measured response in
-`build/response_tt.png`. It prints its progress in clock cycles and takes about 90 minutes of CPU:
+`build/response_tt.png`. It prints its progress in clock cycles and takes about 80 minutes of CPU:
 
 ```
 make notch

@@ -206,7 +206,11 @@ one run each, with other runs on the machine, which moves CPU seconds by up to 1
 | the same, reltol 1e-3, truncation tolerance 7 | | | 2.9 (2.2 with a 50 ns step cap) |
 | ideal phases, everything else as committed before, reltol 1e-3, truncation tolerance 7 | | | 4.2 (3.8 with a 50 ns step cap) |
 
-The new blocks cut the MOSFETs by 17% but not the iterations, so the cost falls by about a fifth. The floor row
+The new blocks cut the MOSFETs by 17% but not the iterations, so the cost falls by about a fifth. Whole calnotch
+runs with them (hand runs of the bench deck, truncation tolerance 1, three at a time on the machine) finish at
+every corner and calibrate to code 18 in 192 cycles: 80.7 CPU-min at tt (notch -0.322%, 48.3 dB), 89.0 at ss_cold
+(-0.344%, 47.4 dB) and 74.0 at ff_hot (-0.273%, 49.3 dB). At tt this is 7% less than the 86.5 CPU-min of the
+previous netlist, whose notch figure was -0.320%. The floor row
 shows why the budget is not reached this way: with every switch and phase ideal, the OTAs, detector, tone DAC and
 input latches alone need 5.4 CPU-s a cycle at reltol 1e-4, twice the 2.7 that 12 CPU-minutes allow. About 310 of the
 550 points of a cycle fall in the 20 ns after the two CLK edges, in clusters at the early phase, the late phase and
