@@ -36,7 +36,7 @@ in ``signoff/pending``.
      - Offset storage with a gain of 20 leaves the latch offset at 0.47 mV input-referred, above the 0.35 mV per
        step at 1.08 V.
      - blocking
-     - Two stored preamplifier stages ahead of the StrongARM latch, gain 197 to 291 over the corners.
+     - Two stored preamplifier stages ahead of the StrongARM latch, gain 207 to 338 over the corners.
      - ``bench/detector.sp`` with the 81-MOSFET detector: offset +59, +1 and -78 uV at tt, ss_cold and ff_hot, gain
        223, 338 and 207 (the previous detector gave -30, -7 and -175 uV, and -42, -22, -6 uV for three mismatch seeds
        at tt; mismatch was not run for the new one). The offset is chopped by the alternating vote.

@@ -45,7 +45,7 @@ it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 | startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 817b93b | met |
 | settling | <= 400 ns | 948.0 ns at -40 C and 990.4 ns at 85 C (yd) | `signoff run` in CI on 817b93b | missed |
 | function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI on 817b93b gave CAL_DONE after 192 cycles and code 18 at every corner, with the notch -0.322% (255.17 kHz) and 48.3 dB at tt, -0.344% and 47.4 dB at ss_cold, -0.273% and 49.3 dB at ff_hot (no mismatch) | calnotch, whole circuit on transistors | open: 74 to 89 CPU-min a run |
-| thd | <= -46 dBc | none | thd, 88 cycles | open: about 35 to 40 CPU-min a run |
+| thd | <= -46 dBc | none | thd, 88 cycles | open: about 25 to 30 CPU-min a run, estimated from the CPU a cycle of the whole calnotch runs |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
 The clock generator gives non-overlap gaps of 10.0 to 11.1 ns at tt, 14.0 to 15.0 ns at ss_cold and 7.9 to 8.8 ns
@@ -82,7 +82,7 @@ cycle.
 | now: calnotch, first 12 cycles, truncation tolerance 7 | tt | 508 | 12.3 |
 | now: core with logic at fixed levels, 8 cycles, truncation tolerance 1 | tt | 936 | 28.7 |
 | now: the same | ss_cold | 1143 | 22.3 |
-| now, with the 81-MOSFET detector and 99-MOSFET clock generator: calnotch, first 12 cycles, truncation tolerance 1 | tt | 1067 | 20.8 |
+| now, with the 81-MOSFET detector and 99-MOSFET clock generator: calnotch, first 12 cycles, truncation tolerance 1, other runs on the machine | tt | 1067 | 20.8 |
 
 The benches keep the truncation tolerance at 1, the XSPICE default, and cap the time step at 5 or 10 ns, because
 with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs 74 to
