@@ -20,11 +20,12 @@ VINDC n4 0 PWL(0 0 {tramp} {vdd/2})
 * failures came on long steps that ran into a clock edge.
 .tran 10n {tstop} uic
 .save v(clk) v(in_src) v(out) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vmid) v(vg)
++ v(det) v(det_cmp) v(det_sel)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata calnotch.dat v(clk) v(in_src) v(out) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vmid) v(vg)
+wrdata calnotch.dat v(clk) v(in_src) v(out) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vmid) v(vg) v(det) v(det_cmp) v(det_sel)
 .endc
 .end

@@ -15,6 +15,12 @@ VG_LEVEL = 0.3
 # the tone plays from the end of the reset flush to the start of the live-input flush
 TONE_FROM_RELEASE = 16
 TONE_BEFORE_DONE = 16
+# search schedule of notch_cal, counted in CLK rises after reset release
+RESET_CYCLES = 16
+BIT_CYCLES = 32
+BITS = 5
+FIRST_COUNTED = 11
+VOTES = 6
 
 
 class MeasurementError(Exception):
@@ -60,18 +66,28 @@ def response(record_in, record_out, bins):
     return {b: spectrum_out[b] / spectrum_in[b] for b in bins}
 
 
-def notch_frequency(h, sample_rate):
-    """Zero of the complex quadratic through the responses at the blocker bin and its two neighbours."""
+def blocker_fit(h):
+    """Complex quadratic in the bin offset through the responses at the blocker bin and its two neighbours."""
     bins = [BLOCKER_BIN - 1, BLOCKER_BIN, BLOCKER_BIN + 1]
     offsets = np.array([b - BLOCKER_BIN for b in bins], dtype=float)
-    coefficients = np.polyfit(offsets, np.array([h[b] for b in bins]), 2)
-    roots = np.roots(coefficients)
-    if len(roots) == 0:
-        raise MeasurementError("the response has no zero near the blocker")
-    nearest = roots[np.argmin(np.abs(roots))]
-    if abs(nearest) > 3:
-        raise MeasurementError(f"the zero lies {nearest.real:.2f} bins from the blocker")
-    return (BLOCKER_BIN + nearest.real) * sample_rate / RECORD
+    return np.polyfit(offsets, np.array([h[b] for b in bins]), 2)
+
+
+def notch_offset(coefficients):
+    """Bin offset of the smallest magnitude of the fitted quadratic, and that magnitude.
+
+    A summer imbalance leaves no zero on the unit circle, so a root of the quadratic moves off the true minimum;
+    the minimum of |Q|^2, a real quartic, does not.
+    """
+    power = np.real(np.polymul(coefficients, np.conj(coefficients)))
+    stationary = np.roots(np.polyder(power))
+    candidates = [u.real for u in stationary if abs(u.imag) < 1e-9 and abs(u.real) <= 3]
+    if not candidates:
+        raise MeasurementError("the response has no minimum within 3 bins of the blocker")
+    best = min(candidates, key=lambda u: np.polyval(power, u))
+    if np.polyval(np.polyder(power, 2), best) <= 0:
+        raise MeasurementError("the response has no minimum within 3 bins of the blocker")
+    return best, abs(np.polyval(coefficients, best))
 
 
 def calibration_times(table, vdd):
@@ -132,11 +148,42 @@ def reference_ripple(table, vdd):
     return 1e6 * worst
 
 
+def search_decisions(table, vdd):
+    """DET at each counted compare of every vote window, split by DET_SEL, and the number of tied windows.
+
+    A compare is a CLK rise with DET_CMP high just before it, and DET just before that rise is the decision.
+    """
+    time = table["time"]
+    release, done, falls, rises = calibration_times(table, vdd)
+    after = rises[(rises > release) & (rises < done)]
+    level = lambda name: np.interp(after - SAMPLE_LEAD, time, table[name]) > vdd / 2
+    compare, det, select = level("v(det_cmp)"), level("v(det)"), level("v(det_sel)")
+    # Count from two cycles ahead of the first counted compare, so an edge off by one still lands in its window.
+    position = np.arange(len(after)) - RESET_CYCLES - (FIRST_COUNTED - 2)
+    window, place = position // BIT_CYCLES, position % BIT_CYCLES
+    counted = compare & (window >= 0) & (window < BITS) & (place <= BIT_CYCLES - 8)
+    figures = {}
+    tied = 0
+    for bit in range(BITS):
+        chosen = counted & (window == bit)
+        if np.count_nonzero(chosen) != VOTES:
+            raise MeasurementError(f"vote window {bit} holds {np.count_nonzero(chosen)} compares, not {VOTES}")
+        decisions = det[chosen].astype(int)
+        signs = (-1) ** np.arange(VOTES)
+        tied += int(np.sum(signs * (2 * decisions - 1)) == 0)
+        for state in (0, 1):
+            figures[f"window{bit}_sel{state}_high"] = int(np.count_nonzero(decisions[select[chosen] == state]))
+    figures["tied_windows"] = tied
+    return figures
+
+
 def response_figures(record_in, record_out):
-    """Notch frequency in Hz and the attenuation at the blocker below the wanted tone in dB."""
+    """Notch frequency in Hz, attenuation of the blocker below the wanted tone in dB, effective imbalance."""
     h = response(record_in, record_out, [WANTED_BIN, BLOCKER_BIN - 1, BLOCKER_BIN, BLOCKER_BIN + 1])
-    notch = notch_frequency(h, 1 / PERIOD)
-    return notch, 20 * math.log10(abs(h[WANTED_BIN]) / abs(h[BLOCKER_BIN]))
+    offset, floor = notch_offset(blocker_fit(h))
+    notch = (BLOCKER_BIN + offset) / (PERIOD * RECORD)
+    wanted = abs(h[WANTED_BIN])
+    return notch, 20 * math.log10(wanted / abs(h[BLOCKER_BIN])), 2 * floor / wanted
 
 
 def trim_code(table, vdd):
@@ -146,15 +193,17 @@ def trim_code(table, vdd):
 
 def measure(table, vdd):
     record_in, record_out, cycles = take_record(table, vdd)
-    notch, attenuation = response_figures(record_in, record_out)
+    notch, attenuation, imbalance = response_figures(record_in, record_out)
     target = 3 / (8 * PERIOD)
     return {
         "notch_error_pct": 100 * (notch / target - 1),
         "atten_db": attenuation,
+        "imbalance_pct": 100 * imbalance,
         "cal_cycles": round(cycles),
         "trim_code": trim_code(table, vdd),
         "notch_khz": notch / 1e3,
         "ref_ripple_uv": reference_ripple(table, vdd),
+        **search_decisions(table, vdd),
     }
 
 

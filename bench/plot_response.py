@@ -19,7 +19,7 @@ def main(argv):
     vdd = float(argv[3]) if len(argv) > 3 else 1.2
     table = notchfit.read_table(argv[1])
     record_in, record_out, _ = notchfit.take_record(table, vdd)
-    notch, attenuation = notchfit.response_figures(record_in, record_out)
+    notch, attenuation, _ = notchfit.response_figures(record_in, record_out)
     code = notchfit.trim_code(table, vdd)
     sample_rate = 1 / notchfit.PERIOD
 

@@ -7,9 +7,9 @@ import numpy as np
 
 from notchfit import PERIOD, MeasurementError, crossings, read_table, report
 
-RECORD = 64
+RECORD = 32
 SETTLE_CYCLES = 24
-FUNDAMENTAL_BIN = 6
+FUNDAMENTAL_BIN = 3
 HARMONICS = range(2, 10)
 SAMPLE_LEAD = 1e-9
 MIN_FUNDAMENTAL = 0.01

@@ -5,11 +5,11 @@ Harmonic distortion at 64 kHz, trim forced
 .param tramp=20n
 .param tclk={ts/2}
 .param trel={ts}
-.param tstop={88.5*ts}
+.param tstop={58.5*ts}
 .param force=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=1
 .include hookup.inc
 
-* 400 mVpp at bin 6 of 64 (64 kHz)
+* 400 mVpp at bin 3 of a 32-sample record (64 kHz)
 VT6 in_src 0 SIN({vdd/2} 0.2 {6*fs/64})
 
 * The record begins after 24 cycles, which covers the start from 0 V.

@@ -11,7 +11,7 @@ import thd  # noqa: E402
 
 PERIOD = thd.PERIOD
 VDD = 1.32
-CYCLES = 92
+CYCLES = 60
 AMPLITUDE = 0.15
 
 
@@ -98,7 +98,7 @@ with tempfile.TemporaryDirectory() as folder:
     write_record(path, output_samples({2: (0.01, 0.3)}))
     poison(path, row=200)
     check("nan in the output fails", run(path).returncode != 0)
-    write_record(path, output_samples({2: (0.01, 0.3)})[:80])
+    write_record(path, output_samples({2: (0.01, 0.3)})[:50])
     check("short record fails", run(path).returncode != 0)
 
 finish()
