@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 PERIOD = 1464.84375e-9
+NOTCH_TARGET = 3 / (8 * PERIOD)
 RECORD = 64
 BLOCKER_BIN = 24
 WANTED_BIN = 6
@@ -194,9 +195,8 @@ def trim_code(table, vdd):
 def measure(table, vdd):
     record_in, record_out, cycles = take_record(table, vdd)
     notch, attenuation, imbalance = response_figures(record_in, record_out)
-    target = 3 / (8 * PERIOD)
     return {
-        "notch_error_pct": 100 * (notch / target - 1),
+        "notch_error_pct": 100 * (notch / NOTCH_TARGET - 1),
         "atten_db": attenuation,
         "imbalance_pct": 100 * imbalance,
         "cal_cycles": round(cycles),
@@ -204,6 +204,19 @@ def measure(table, vdd):
         "notch_khz": notch / 1e3,
         "ref_ripple_uv": reference_ripple(table, vdd),
         **search_decisions(table, vdd),
+    }
+
+
+def measure_forced(table, vdd):
+    """Figures of a record taken with FORCE high, which has no search."""
+    record_in, record_out, _ = take_record(table, vdd)
+    notch, attenuation, imbalance = response_figures(record_in, record_out)
+    return {
+        "notch_error_pct": 100 * (notch / NOTCH_TARGET - 1),
+        "atten_db": attenuation,
+        "imbalance_pct": 100 * imbalance,
+        "trim_code": trim_code(table, vdd),
+        "notch_khz": notch / 1e3,
     }
 
 
@@ -224,4 +237,6 @@ def report(argv, data_name, measure_function):
 
 
 if __name__ == "__main__":
+    if "--forced" in sys.argv:
+        sys.exit(report([word for word in sys.argv if word != "--forced"], "forced.dat", measure_forced))
     sys.exit(report(sys.argv, "calnotch.dat", measure))

@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # Run one bench deck by hand at one corner, outside signoff
-# usage: bench/run.sh BENCH [tt|ss_cold|ff_hot]
+# usage: bench/run.sh BENCH [tt|ss_cold|ff_hot] [NAME=VALUE ...]
 set -euo pipefail
 bench=$1
 corner=${2:-tt}
+shift $(( $# < 2 ? $# : 2 ))
+overrides=("$@")
 root=$(cd "$(dirname "$0")/.." && pwd)
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 case $corner in
@@ -17,7 +19,9 @@ esac
 case $root in
   *[A-Z]*) echo "the project path $root has capitals, which ngspice folds; use a path in lower case" >&2; exit 2 ;;
 esac
-folder=$root/build/run/${bench}_$corner
+suffix=$(printf '_%s' "${overrides[@]}" | tr -c 'a-z0-9_\n' '_')
+[ ${#overrides[@]} -gt 0 ] || suffix=
+folder=$root/build/run/${bench}_$corner$suffix
 mkdir -p "$folder"
 
 # start-up file with the kit's compiled models
@@ -39,6 +43,7 @@ mkdir -p "$folder"
     sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d'
   echo ".temp $temp"
   echo ".param vdd=$vdd"
+  for override in "${overrides[@]}"; do echo ".param $override"; done
   echo ".end"
 } > "$folder/deck.sp"
 

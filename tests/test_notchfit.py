@@ -2,11 +2,13 @@
 """Tests of the notch measurement on records with a known answer."""
 import math
 import os
+import subprocess
+import sys
 import tempfile
 
 import numpy as np
 
-from harness import check, finish, run_script, write_columns  # noqa: E402
+from harness import BENCH, check, finish, run_script, write_columns  # noqa: E402
 import notchfit  # noqa: E402
 
 PERIOD = notchfit.PERIOD
@@ -63,7 +65,7 @@ def search_columns(time, release, patterns, drop):
 
 
 def write_record(path, a, code=17, release=3, done_after=192, cycles=300, garble=False, ripple=None, imbalance=0.0,
-                 patterns=None, drop=None):
+                 patterns=None, drop=None, forced=False):
     """A waveform file as the calnotch deck writes it, with OUT valid only during p1."""
     # A coarse grid with points 0.5 ns either side of every clock edge, so the crossings and the samples taken
     # 1 ns ahead of them interpolate between points of one phase.
@@ -90,7 +92,8 @@ def write_record(path, a, code=17, release=3, done_after=192, cycles=300, garble
                "v(cal_done)": done}
     for bit in range(5):
         columns[f"v(trim{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
-    columns.update(search_columns(time, release, patterns or {}, drop))
+    if not forced:
+        columns.update(search_columns(time, release, patterns or {}, drop))
     # reference ripple: (column, cycle, phase of the cycle, step in V) held for half a cycle from that instant
     columns["v(vmid)"] = np.full_like(time, VDD / 2)
     columns["v(vg)"] = np.full_like(time, 0.3)
@@ -188,6 +191,18 @@ with tempfile.TemporaryDirectory() as folder:
               and figures[f"window{other}_sel1_high"] == 3)
     write_record(path, ideal, drop=(3, 2))
     check("a window with five compares fails", run(path).returncode != 0)
+
+    # forced-code record: no search, CAL_DONE 16 cycles after release
+    a = ideal * 1.004
+    write_record(path, a, code=18, done_after=16, cycles=90, forced=True)
+    figures = notchfit.measure_forced(notchfit.read_table(path), VDD)
+    expected = 100 * (notch_of(a) / (3 * FS / 8) - 1)
+    check("forced record gives its notch and code", abs(figures["notch_error_pct"] - expected) < 0.02
+          and figures["trim_code"] == 18, f"{figures['notch_error_pct']:.4f} against {expected:.4f}")
+    forced = subprocess.run([sys.executable, os.path.join(BENCH, "notchfit.py"), path, str(VDD), "--forced"],
+                            capture_output=True, text=True)
+    check("script reads a forced record", forced.returncode == 0 and "trim_code = 18" in forced.stdout)
+    check("a forced record has no search and fails as a calibration record", run(path).returncode != 0)
 
     check("missing file fails", run(os.path.join(folder, "none.dat")).returncode != 0)
     write_record(path, ideal, garble=True)
