@@ -220,6 +220,28 @@ def measure_forced(table, vdd):
     }
 
 
+def latch_inputs(table, vdd):
+    """Differential latch input of the detector at every compare, 1 ns after the CLK fall that ends its p2.
+
+    The latch fires at the P1 rise of the cycle in which DET_CMP is high, so its input is read in the gap ahead.
+    """
+    time = table["time"]
+    falls = crossings(time, table["v(clk)"], vdd / 2, rising=False)
+    rises = crossings(time, table["v(clk)"], vdd / 2, rising=True)
+    compare = np.interp(rises - SAMPLE_LEAD, time, table["v(det_cmp)"]) > vdd / 2
+    figures = {}
+    for end in rises[compare]:
+        inside = falls[(falls < end) & (falls > end - PERIOD)]
+        if len(inside) != 1:
+            raise MeasurementError(f"no single CLK fall in the compare cycle ending at {1e6 * end:.3f} us")
+        at = inside[0] + SAMPLE_LEAD
+        figures[f"latch_input_mv_{len(figures)}"] = 1e3 * (np.interp(at, time, table["v(xdut.xdet.lp)"])
+                                                          - np.interp(at, time, table["v(xdut.xdet.ln)"]))
+    if len(figures) < 2 * VOTES:
+        raise MeasurementError(f"only {len(figures)} compares in the record")
+    return figures
+
+
 def report(argv, data_name, measure_function):
     """Read the bench's waveform file (argument 1, else the run folder), print its figures; 1 on any failure."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -237,6 +259,8 @@ def report(argv, data_name, measure_function):
 
 
 if __name__ == "__main__":
+    if "--latch" in sys.argv:
+        sys.exit(report([word for word in sys.argv if word != "--latch"], "search_head.dat", latch_inputs))
     if "--forced" in sys.argv:
         sys.exit(report([word for word in sys.argv if word != "--forced"], "forced.dat", measure_forced))
     sys.exit(report(sys.argv, "calnotch.dat", measure))

@@ -204,6 +204,32 @@ with tempfile.TemporaryDirectory() as folder:
     check("script reads a forced record", forced.returncode == 0 and "trim_code = 18" in forced.stdout)
     check("a forced record has no search and fails as a calibration record", run(path).returncode != 0)
 
+    # latch input at each compare, read in the gap after the CLK fall of the compare cycle
+    write_record(path, ideal, cycles=90, done_after=80)
+    table = notchfit.read_table(path)
+    time, compare = table["time"], table["v(det_cmp)"] > VDD / 2
+    phase = (time % PERIOD) / PERIOD
+    wanted = np.where(compare, 1e-3 * (np.floor(time / PERIOD) % 7 - 3), 0.0)
+    # the latch input holds its compare value only from the CLK fall until P1 has risen, and is large otherwise
+    window = (phase < 0.02) & compare
+    lp = np.where(window, 0.4 + wanted / 2, 0.9)
+    ln = np.where(window, 0.4 - wanted / 2, 0.1)
+    columns = dict(table)
+    columns.update({"v(xdut.xdet.lp)": lp, "v(xdut.xdet.ln)": ln})
+    write_columns(path, columns)
+    figures = notchfit.latch_inputs(notchfit.read_table(path), VDD)
+    rises = (np.arange(90) + 0.5) * PERIOD
+    cycles = [int(r / PERIOD) for r in rises if np.interp(r - 1e-9, time, table["v(det_cmp)"]) > VDD / 2]
+    expected = [(c % 7) - 3 for c in cycles]
+    read = [figures[f"latch_input_mv_{i}"] for i in range(len(figures))]
+    check("latch input read in the gap of each compare", len(read) == len(expected)
+          and np.allclose(read, expected, atol=1e-6), f"{len(read)} compares, {read[:4]}")
+    del columns["v(xdut.xdet.ln)"]
+    write_columns(path, columns)
+    latch = subprocess.run([sys.executable, os.path.join(BENCH, "notchfit.py"), path, str(VDD), "--latch"],
+                           capture_output=True, text=True)
+    check("a record without the latch input fails", latch.returncode != 0)
+
     check("missing file fails", run(os.path.join(folder, "none.dat")).returncode != 0)
     write_record(path, ideal, garble=True)
     check("garbled file fails", run(path).returncode != 0)

@@ -1,0 +1,28 @@
+First two vote windows of the search, with the latch input of the detector
+.param vdd=1.2
+.param ts=1464.84375n
+.param fs={1/ts}
+.param tramp=20n
+.param tclk={ts/2}
+.param trel={2*ts}
+.param tstop={trel+82*ts}
+.param force=0 ti4=0 ti3=0 ti2=0 ti1=0 ti0=0
+.include hookup.inc
+
+* blocker at bin 24 (256 kHz), probes at bins 23 and 25, wanted tone at bin 6, 0.2 V peak in all
+VT24 in_src n1 SIN(0 0.05 {24*fs/64})
+VT23 n1 n2 SIN(0 0.05 {23*fs/64})
+VT25 n2 n3 SIN(0 0.05 {25*fs/64})
+VT6 n3 n4 SIN(0 0.05 {6*fs/64})
+VINDC n4 0 PWL(0 0 {tramp} {vdd/2})
+
+.tran 10n {tstop} uic
+.save v(clk) v(rst_n) v(cal_done) v(det) v(det_cmp) v(det_sel) v(xdut.xdet.lp) v(xdut.xdet.ln)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata search_head.dat v(clk) v(rst_n) v(cal_done) v(det) v(det_cmp) v(det_sel) v(xdut.xdet.lp) v(xdut.xdet.ln)
+.endc
+.end
