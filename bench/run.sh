@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Run one bench deck by hand at one corner, outside signoff
-# usage: bench/run.sh BENCH [tt|ss_cold|ff_hot] [NAME=VALUE ...]
+# usage: bench/run.sh BENCH [tt|ss_cold|ff_hot] [NAME=VALUE ...], where option.NAME=VALUE sets a simulator option
 set -euo pipefail
 bench=$1
 corner=${2:-tt}
@@ -43,7 +43,12 @@ mkdir -p "$folder"
     sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d'
   echo ".temp $temp"
   echo ".param vdd=$vdd"
-  for override in "${overrides[@]}"; do echo ".param $override"; done
+  for override in "${overrides[@]}"; do
+    case $override in
+      option.*) echo ".option ${override#option.}" ;;
+      *) echo ".param $override" ;;
+    esac
+  done
   echo ".end"
 } > "$folder/deck.sp"
 
