@@ -51,5 +51,5 @@ AOUT [dmute dsign dfull dzero dsel daz dcmp dt4 dt3 dt2 dt1 dt0 ddone]
 + [mute dac_sign dac_full dac_zero det_sel det_az det_cmp trim4 trim3 trim2 trim1 trim0 cal_done] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 
-* The XSPICE bridges set the truncation tolerance to 1, which the whole circuit needs to run through.
-.option method=gear reltol=1e-4
+* Restore the truncation tolerance of 7, which the XSPICE bridges of the logic set to 1.
+.option method=gear reltol=1e-4 xtrtol=7
