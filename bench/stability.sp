@@ -136,19 +136,16 @@ RCH2_7 s_7 vchoke 1G
 CWOUT_7 out_7 0 20f  $ estimated wire load
 CWSUM_7 s_7 0 10f  $ estimated wire load
 
-* 8. summer p1: Cf in feedback, Cs1 and Cs2 to VMID, pin and detector on the output
+* 8. summer p1: Cs1 and Cs2 flipped onto the output, pin and detector on the output
 IBIAS_8 vdd ibias_8 10u
 XBIAS_8 ibias_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 bias
 XOTA_8 vg inn_8 out_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 ota_fc
 VPRB_8 inn_8 s_8 DC 0 AC 1
 IINJ_8 0 s_8 DC 0 AC 0
-Xf_8 out_8 vboot fb_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xfa_8 s_8 fb_8 cap_cmim w=25.6u l=25.6u
-Xfb_8 s_8 fb_8 cap_cmim w=25.6u l=25.6u
 Xs1_8 s_8 b1_8 cap_cmim w=25.6u l=25.6u
-Xm1_8 vmid vboot b1_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xf1_8 out_8 vboot b1_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xs2_8 s_8 b2_8 cap_cmim w=25.6u l=25.6u
-Xm2_8 vmid vboot b2_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xf2_8 out_8 vboot b2_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Cpin_8 out_8 0 1p
 Xd_8 out_8 vboot db_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xd_8 dt_8 db_8 cap_cmim w=18.2u l=18.2u
@@ -159,7 +156,7 @@ RCH2_8 s_8 vchoke 1G
 CWOUT_8 out_8 0 30f  $ estimated wire load
 CWSUM_8 s_8 0 10f  $ estimated wire load
 
-* 9. summer p2: unity-gain reset, Cs1, Cs2 and Cf on the summing node, pin load on the output
+* 9. summer p2: unity-gain reset, Cs1 and Cs2 on the summing node, pin load on the output
 IBIAS_9 vdd ibias_9 10u
 XBIAS_9 ibias_9 vbp_9 vbpc_9 vbnc_9 vbn_9 vdd 0 bias
 XOTA_9 vg inn_9 out_9 vbp_9 vbpc_9 vbnc_9 vbn_9 vdd 0 ota_fc
@@ -170,9 +167,6 @@ Xs1_9 s_9 b1_9 cap_cmim w=25.6u l=25.6u
 Xm1_9 vmid vboot b1_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xs2_9 s_9 b2_9 cap_cmim w=25.6u l=25.6u
 Xm2_9 vmid vboot b2_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xfa_9 s_9 fb_9 cap_cmim w=25.6u l=25.6u
-Xfb_9 s_9 fb_9 cap_cmim w=25.6u l=25.6u
-Xf_9 vmid vboot fb_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Cpin_9 out_9 0 1p
 CWOUT_9 out_9 0 30f  $ estimated wire load
 CWSUM_9 s_9 0 10f  $ estimated wire load

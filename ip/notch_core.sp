@@ -58,7 +58,7 @@ XYD Y YD SY VG YD_S0 YD_S1 YD_S2 YD_SE0 YD_SE1 YD_SE2 YD_F0 YD_F1 YD_F2 YD_FE0 Y
 + VBP VBPC VBNC VBN VDD VSS shrot3
 
 * output and residual detector
-XSUM Y X OUT VMID VG P1 P2 P2E GP1 GP2 VBP VBPC VBNC VBN VDD VSS summer
+XSUM Y X OUT VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS summer
 XDET OUT VMID VG P1 P1E SEL AZ CMP DET VBP VBPC VBNC VBN VDD VSS detector
 
 * estimated wire loads on the long runs between stages

@@ -224,3 +224,52 @@ therefore where the remaining stops and most of the cost sit.
 A project path with capitals breaks the logic silently. ngspice reads the deck in lower case, so the d_cosim path
 misses, the logic is left out with only a warning, and the circuit runs with its logic inputs floating. Three whole
 calnotch runs were lost to it. `bench/run.sh` now refuses such a path.
+
+## Clock generator that the simulator meets badly
+
+The clock generator of 99 MOSFETs left nodes that no gate held: its frame nodes were precharged and then floated
+for a whole p2 on 24 fF, its rotating outputs were held low behind pass devices by their own capacitance for up to
+half a period, and its next-state latch held 6 fF behind transmission gates. Its delays were RC ramps squared by
+inverters, so its edges came at instants that no breakpoint announced. At the truncation tolerance of 7 the 12-cycle
+calnotch deck (stop time 10 cycles after reset release, reltol 1e-4, 10 ns step cap) stopped at 0.838 us at tt and
+at 2.220 us at ss_cold.
+
+The clock generator is now static CMOS of 170 MOSFETs. A CLK buffer and six long-channel inverters, each on its own
+cap_cmim, form a delay line of about 2.5 ns a stage that moves by about 15% over the corners, and the phases are
+NAND products of its taps, so every edge is a fixed number of stages after a CLK edge. The rotation is a static
+master-slave one-hot register whose slaves open in a gap window made from P1, P2 and CLK themselves, so the frame
+moves only after every phase that it gates has fallen. Each rotating output is its phase through a transmission gate
+while its frame is hot and is pulled low by an NMOS otherwise. With two frames hot after power-up, the XS_F pass gates
+join the P1 and P2 lines for at most two cycles, until the register has cleared. `bench/clkgen.sp` gives gaps of
+7.6 to 10.2 ns, at least 1.9 times twice the slowest switch turn-off (the VMID booster, 2.37 ns at ss_cold), no
+rotation error, recovery from no frame or two frames within two cycles, and every node within 50 mV of the rails at
+the three corners.
+
+Cost on the 12-cycle calnotch deck at the truncation tolerance of 7 (diagnostic decks, one run each, with a machine
+load of 4.5 to 7, so CPU seconds can be off by 15 to 30%). Each entry is accepted points, Newton iterations and CPU
+seconds a clock cycle, or the stop:
+
+| Deck | tt | ss_cold |
+|---|---|---|
+| previous clock generator, reltol 1e-4, 10 ns cap | stop at 0.838 us | stop at 2.220 us |
+| static clock generator, reltol 1e-4, 10 ns cap | 581, 2690, 14.0 | 629, 2936, 14.9 |
+| the same without the cap | 487, 2511, 12.7 | 539, 2762, 13.7 |
+| the same, reltol 1e-3, with or without the cap | stop at 6.4 ns | stop at 0.750 or 2.939 us |
+| with the bench-only breakpoint source, reltol 1e-4, 10 ns cap | 638, 2808, 14.4 | 680, 3014, 16.0 |
+| with the breakpoint source, reltol 1e-3, with or without the cap | stop at 14.649 or 8.790 us | stop at 2.931 or 0.056 us |
+| ideal phase sources, reltol 1e-4, 10 ns cap | 511, 2062, 6.5 | 561, 2344, 7.6 |
+| ideal phase sources, reltol 1e-3, 10 ns cap | 316, 1204, 3.6 | 320, 1222, 4.5 |
+| ideal phase sources, reltol 1e-3, no cap | 208, 996, 4.1 | stop at 0.354 us |
+
+The breakpoint source was a PWL with corners every 2.5 ns over the 25 ns after each CLK edge, into its own 1 kOhm.
+It added about 5% to the iterations and did not keep reltol 1e-3 from stopping, so the benches do not use it. A
+variant with NOR and OAI22 gating (186 MOSFETs) ran three of four decks at reltol 1e-3 with the breakpoint source
+(7.2 to 9.6 CPU-s a cycle), but its stack nodes rose 120 to 190 mV above VDD, which put 1.44 V across a device at
+ff_hot, so it was not taken. Even ideal phase sources stop at reltol 1e-3 without the step cap at ss_cold, in the
+power-up, so the stops at reltol 1e-3 are not the clock generator's alone. Every change of the circuit moves them,
+as the retry of the compiled models leads one to expect.
+
+So the static clock generator makes the whole-circuit decks run at the truncation tolerance of 7 at reltol 1e-4,
+which the previous one did not, at 12.7 to 16 CPU-s a cycle against 20.8 at the tolerance of 1. The block adds about
+25 to 40% of Newton iterations over ideal phases, plus its 170 devices. reltol 1e-3 stays unused, so the comparison
+of the two tolerances was not needed, and calnotch stays above its budget (see the pending list).
