@@ -114,12 +114,19 @@ XGZ2 azsb azs VDD VSS inv
 XGS DET_AZ P1 smpb VDD VSS nand2
 XGL DET_CMP P1 ckb VDD VSS nand2
 
+* Start the equaliser ramp about 0.2 us after DET_CMP changes, so that XY closes only once VMID
+* and VG have recovered from the charge that the whole circuit puts on them at the clock edge,
+* which depends on the tone phase. XEP and XEN take the slow RC node directly; both conduct for a
+* few ns on the way, which the 0.5 uA sources limit.
+XRCD DET_CMP cmpdly VSS rppd w=0.5u l=577u  $ 300 kOhm
+XCCD cmpdly VSS cap_cmim w=25.6u l=25.6u  $ 1 pF, 0.2 us to half the supply
+
 * Ramp the equaliser gate at about 25 mV/ns both ways. The slow fall returns its channel charge
 * in proportion to the capacitance on either side, and the slow rise closes it only after XY
-* has opened.
-XEP eq DET_CMP eqsrc VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited rise
+* has opened. A slower fall would leave INP floating for longer, where the input gate leaks.
+XEP eq cmpdly eqsrc VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited rise
 XEPI eqsrc VBP VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, a twentieth of the PMOS bias unit
-XEN eq DET_CMP eqsnk VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited fall
+XEN eq cmpdly eqsnk VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ switch of the limited fall
 XENI eqsnk VBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 0.5 uA, a twentieth of the NMOS bias unit
 XCEQ eq VSS cap_cmim w=3.6u l=3.6u  $ 20 fF sets the ramp with the limited current
 XGC DET_CMP cmpb VDD VSS inv
@@ -137,4 +144,5 @@ Cwi2p i2p VSS 2f
 Cwi2n i2n VSS 2f
 Cwlp lp VSS 2f
 Cwln ln VSS 2f
+Cwcmpd cmpdly VSS 5f
 .ends detector
