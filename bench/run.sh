@@ -19,6 +19,11 @@ esac
 case $root in
   *[A-Z]*) echo "the project path $root has capitals, which ngspice folds; use a path in lower case" >&2; exit 2 ;;
 esac
+# The first .option xtrtol of a deck wins over later ones, so an xtrtol override is set in the control block.
+truncation=
+for override in "${overrides[@]}"; do
+  case $override in option.xtrtol=*) truncation=${override#option.xtrtol=} ;; esac
+done
 suffix=$(printf '_%s' "${overrides[@]}" | tr -c 'a-z0-9_\n' '_')
 [ ${#overrides[@]} -gt 0 ] || suffix=
 folder=$root/build/run/${bench}_$corner$suffix
@@ -40,7 +45,8 @@ mkdir -p "$folder"
   for leaf in ota_fc bias bootsw ratio_array gates; do echo ".include $root/ip/$leaf.sp"; done
   tail -n +2 "$root/bench/$bench.sp" |
     awk -v dir="$root/bench" '/^\.include [a-z_]+\.inc$/ { while ((getline line < (dir "/" $2)) > 0) print line; next } { print }' |
-    sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d'
+    sed -e "s#\.\./ip/#$root/ip/#" -e "s#^\.include ip/#.include $root/ip/#" -e "s#\$ROOT#$root#g" -e '/^\.end$/d' |
+    awk -v tolerance="$truncation" '{ print } /^\.control$/ && tolerance != "" { print "set xtrtol=" tolerance }'
   echo ".temp $temp"
   echo ".param vdd=$vdd"
   for override in "${overrides[@]}"; do
