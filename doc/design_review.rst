@@ -186,3 +186,85 @@ in ``signoff/pending``.
      - minor
      - Reset stays at 16 cycles; the plan's wording was fixed.
      - Model bench: not built yet (``model``).
+   * - TR1
+     - calnotch finished only at the truncation tolerance of 1 with a 10 ns step cap, at 20.8 CPU-s a cycle (74 to
+       89 CPU-min a run), so CI cut every calnotch point and ten runs could not end within 120 minutes.
+     - blocking
+     - Static clock generator (TR5), with which the whole-circuit decks run at the truncation tolerance of 7 at
+       reltol 1e-4; the previous block stopped there. The 12-cycle calnotch deck costs 12.7 to 16 CPU-s a cycle
+       against 6.5 to 8.7 with ideal phases. reltol 1e-3 stops with either block and also with ideal phases at
+       ss_cold, so it is not used. The 30 CPU-minute budget is still missed.
+     - ``bench/run.sh`` CPU figures, the README cost table and the failure notes; listed as ``calnotch_cpu``,
+       ``ci_two_cores`` and the calnotch rows in ``signoff/pending``.
+   * - TR2
+     - The search ended at code 18, 1.36 steps above the live crossing: a tie from a detector offset locked to the
+       tone, and a live-only error (TR4).
+     - serious
+     - The detector's compare connection closes about 0.3 us into the compare cycle, after VMID and VG have
+       recovered from the clock edge; the locked part on the bench is now +25, -52 and +46 uV at tt, ss_cold and
+       ff_hot. The chopped part at tt (+128 uV on the bench) still misses 0.1 mV. With this detector the calnotch
+       deck at ss_cold stops at its first compare of the search (failure notes).
+     - ``bench/detector.sp`` with both input patterns; calnotch prints each window's decisions split by DET_SEL and
+       ``tied_windows``; the forced-code sweep at tt in the failure notes. Listed as ``detector_offset`` and
+       ``detector_stop``.
+   * - TR3
+     - A root of the fitted quadratic lies up to 0.06% below the true minimum for a summer imbalance of 0.7%.
+     - serious
+     - ``bench/notchfit.py`` takes the notch at the minimum of the magnitude of the fitted quadratic.
+     - ``tests/test_notchfit.py``: records from the ideal transfer function with d = +0.7% and -0.7% at the notch and
+       at the +-0.5% row edges, each within 0.04% of the true minimum (0.023% and 0.031% at worst), and a record on
+       which the root misses by 0.052%.
+   * - TR4
+     - Depth of 47 to 49 dB, an effective imbalance of 0.69 to 0.85%, from a path that only the live input takes.
+     - serious
+     - The live input draws C dIN/dt from VG through the sampling capacitor, and the summer stored the VG shift
+       against VMID. The summer is now a flip-around stage with no capacitor on VMID.
+     - Forced-code decks at tt: imbalance -0.757% before, +0.026% after (67.2 dB); ``bench/forced.sp`` at ss_cold,
+       code 17: +0.028%, 66.9 dB. calnotch prints ``imbalance_pct``.
+   * - TR5
+     - Precharged, floating and charge-held nodes in the clock generator, with edges that no breakpoint announces.
+     - serious
+     - Static CMOS of 170 MOSFETs: a delay line of long-channel inverters on their own capacitors, NAND phases, a
+       static master-slave one-hot rotation and pass-gate outputs pulled low outside their frame.
+     - ``bench/clkgen.sp`` at the three corners: gaps, leads, lead margins, switch turn-off, every node's range,
+       rotation errors, recovery from no frame and two frames.
+   * - TR6
+     - thd needed 88 cycles, three times its budget.
+     - minor
+     - A coherent 32-sample record with 64 kHz on bin 3, 58 cycles in all.
+     - ``tests/test_thd.py``; the thd row in CI. At tt the run takes 14.2 CPU-min against 10 (hand run).
+   * - TR7
+     - ``make notch`` took about 80 CPU-minutes.
+     - minor
+     - It follows calnotch's cost, which is still above its budget.
+     - Listed with ``calnotch_cpu``.
+   * - PR1
+     - At 30 CPU-minutes a run, two rounds of ten calnotch runs plus the rest do not end in 120 minutes on a
+       2-core machine, and barely on 8.
+     - blocking
+     - calnotch's ``minutes`` stays short until a run fits in 45 minutes of wall time.
+     - ``.ci/run`` prints the CPU sums and the wall time; ``ci_two_cores`` in ``signoff/pending``.
+   * - PR2
+     - An offset tied to the newer capacitor or the tone's sign is locked, and the detector bench saw only the
+       chopped part.
+     - serious
+     - The bench drives both patterns and prints both parts; the compare is moved after the reference recovery.
+     - ``bench/detector.sp`` at the three corners; calnotch's decisions split by DET_SEL.
+   * - PR3
+     - A tolerance comparison on the final code alone cannot see a decision shift below one step.
+     - serious
+     - The comparison of the truncation tolerance of 7 against 1 ran at ss_cold on a forced-code record, the
+       settling bench and the first two vote windows; reltol 1e-3 is not used.
+     - The comparison in the failure notes.
+   * - PR4
+     - A static clock generator still places its edges with no breakpoint.
+     - serious
+     - A bench-only breakpoint source was tried and measured: 5% more iterations, and no run at reltol 1e-3 that it
+       did not also stop. It is not used.
+     - The failure notes.
+   * - PR5
+     - The work item was larger than a session.
+     - serious
+     - The clock generator, the live-only path and the detector were taken as three parallel parts with short
+       benches.
+     - This table.

@@ -273,3 +273,57 @@ So the static clock generator makes the whole-circuit decks run at the truncatio
 which the previous one did not, at 12.7 to 16 CPU-s a cycle against 20.8 at the tolerance of 1. The block adds about
 25 to 40% of Newton iterations over ideal phases, plus its 170 devices. reltol 1e-3 stays unused, so the comparison
 of the two tolerances was not needed, and calnotch stays above its budget (see the pending list).
+
+## Live input moved VG into the summer
+
+With the input live, the calibrated notch reached only 47 to 49 dB, an effective summer imbalance of 0.69 to 0.85%,
+while the tone path during calibration showed about 0.05%. It also sat about half a trim step from the notch that
+the calibration sees. The two readings of every xs capacitor agree to within 0.0064% of the tone when referred to
+the xs summing node, so the holds were not the cause. The xs capacitor that samples IN tracks it through the whole of
+p2 with its top plate on VG, so it draws C dIN/dt from VG through the reference impedance. At the end of p2 VG had
+moved by 0.791 mV at -140 degrees to x, where 2.5 kOhm, 1 pF and a 0.2 V tone at 256 kHz predict 0.80 mV. While
+muted, the sampling capacitor sits on VMID and draws nothing, which is why only the live input was affected. The holds,
+x2 and the core sample against VG and cancel the shift, but the summer reset its 2 pF feedback capacitor between its
+summing node (which follows VG) and VMID, and so kept the shift as an output error on the imbalance axis. Adding the
+measured VG shift back to OUT of the unchanged run took the imbalance at code 17 from -0.757% to +0.032%.
+
+The summer is now a flip-around stage. Cs1 and Cs2 take y[n] and x[n-1] in p2 with the OTA in unity-gain reset, and in
+p1 both bottom plates switch onto OUT, which gives OUT = (y[n] + x[n-1]) / 2 at the same level. No capacitor of the
+summer is held against VMID. Forced-code decks at tt (code 17, a live 256 kHz tone of 0.2 V through 2 kOhm, cycles 14
+to 37, diagnostic decks) gave an imbalance of -0.757% and 48.4 dB before, and +0.026% and 67.2 dB after; at ss_cold
+after the change, +0.007% and 68.1 dB. At code 16 the live and the tone path now place the notch within 0.02 to 0.05
+step of each other, where they were 0.45 step apart (the same decks with the calibration running, cycles 32 to 47).
+The summer's phase margins in `bench/stability.sp` are 75.2 to 80.5 degrees over the corners.
+
+## Detector offset locked to the tone
+
+In a tt calnotch run the code-18 vote window tied: the six compares saw newer minus older at OUT of +0.29 and -0.28 mV
+in turn, DET stayed low for either DET_SEL, and the tie kept the bit. The offset in place was therefore between 0.29
+and 0.57 mV, against +59 uV on the bench (the earlier review gave the in-place figure with the opposite sign
+convention; both are newer minus older at which DET flips, and have the same sign). The detector closed its compare
+connection (XY, newer capacitor to INP) 58 ns after the CLK rise, while VMID and VG were still recovering from the
+charge that the rest of the circuit puts on them at the clock edge (2.5 kOhm and 20 pF, 50 ns). That charge depends on
+the tone phase, whose period equals that of DET_SEL, so the error was locked, not chopped. In place VMID was -7.3 or
+-3.5 mV and VG +0.3 or +3.7 mV at the compare, in alternate vote frames, against 0.02 mV on the bench. The preamplifier
+gain was 248 in place and on the bench, but INP - INN was 1.04 times newer minus older in place against 0.70 to 0.75
+on the bench. With DET_SEL inverted at the detector the excess stayed (0.586 against 0.601 mV), so it follows the tone
+and not the capacitor. The earlier bench could not see it, because its references were quiet and its input moved only
+in step with DET_SEL.
+
+The equaliser ramp now starts from DET_CMP delayed by 300 kOhm of rppd and 1 pF of cap_cmim, so XY closes about
+0.3 us into the compare cycle, when VMID and VG are within 0.1 mV of their levels. In the same in-place deck INP - INN
+is then 0.74 times newer minus older, the bench's ratio, and every decision of the window is right.
+`bench/detector.sp` now settles over four decisions and then drives +-0.2 mV in step with DET_SEL, +-0.2 mV against
+it (+, +, -, -) and +-1 mV both ways, from an output stage like the summer's, with VMID and VG through 2.5 kOhm and
+20 pF and the rest of the circuit's charge added at each p2 start:
+
+| Detector | tt chopped, locked, gain | ss_cold | ff_hot | wrong decisions |
+|---|---|---|---|---|
+| before | -44, -113 uV, 184 | -153, -192 uV, 242 | -173, -129 uV, 137 | 0, 2, 2 |
+| after | +128, +25 uV, 172 | +13, -52 uV, 224 | +16, +46 uV, 130 | 0, 0, 0 |
+
+The locked part now meets its 0.1 mV budget at every corner on the bench. The chopped part at tt, +128 uV on the bench
+and about +0.24 mV in place (an estimate from the mean latch input over the gain), still misses the 0.1 mV budget. Its
+cause is not found; one contributor is the older capacitor drifting by about 86 uV over its wait on INN, about 7 pA,
+which is probably gate leakage of the input pair. It leaves a dead zone of about half a trim step. Mismatch and noise
+were not run.
