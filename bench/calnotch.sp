@@ -16,9 +16,9 @@ VT25 n2 n3 SIN(0 0.05 {25*fs/64})
 VT6 n3 n4 SIN(0 0.05 {6*fs/64})
 VINDC n4 0 PWL(0 0 {tramp} {vdd/2})
 
-* Cap the time step at 10 ns. A Newton failure ends the run with the kit's compiled models, and the
-* failures came on long steps that ran into a clock edge.
-.tran 10n {tstop} uic
+* Cap the time step at 5 ns. A Newton failure ends the run with the kit's compiled models, and at ss_cold
+* the deck stopped at the first compare of the search with a 10 ns cap.
+.tran 5n {tstop} uic
 .save v(clk) v(in_src) v(out) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vmid) v(vg)
 + v(det) v(det_cmp) v(det_sel)
 

@@ -16,7 +16,9 @@ VT25 n2 n3 SIN(0 0.05 {25*fs/64})
 VT6 n3 n4 SIN(0 0.05 {6*fs/64})
 VINDC n4 0 PWL(0 0 {tramp} {vdd/2})
 
-.tran 10n {tstop} uic
+* Cap the time step at 5 ns. A Newton failure ends the run with the kit's compiled models, and at ss_cold
+* the deck stopped at the first compare of the search with a 10 ns cap.
+.tran 5n {tstop} uic
 .save v(clk) v(rst_n) v(cal_done) v(det) v(det_cmp) v(det_sel) v(xdut.xdet.lp) v(xdut.xdet.ln)
 
 .control
