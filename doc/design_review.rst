@@ -37,10 +37,10 @@ in ``signoff/pending``.
        step at 1.08 V.
      - blocking
      - Two stored preamplifier stages ahead of the StrongARM latch, gain 207 to 338 over the corners.
-     - ``bench/detector.sp`` with the 81-MOSFET detector: offset +59, +1 and -78 uV at tt, ss_cold and ff_hot, gain
-       223, 338 and 207 (the previous detector gave -30, -7 and -175 uV, and -42, -22, -6 uV for three mismatch seeds
-       at tt; mismatch was not run for the new one). The offset is chopped by the alternating vote.
-       The calnotch notch row with samples = 3 covers the whole loop; it does not finish in CI yet.
+     - ``bench/detector.sp``: gain 172, 224 and 130 at tt, ss_cold and ff_hot, offset chopped by the vote +128, +13
+       and +16 uV and locked +25, -52 and +46 uV (no mismatch; an earlier detector gave -42, -22 and -6 uV for three
+       mismatch seeds at tt). The calnotch notch row with samples = 3 covers the whole loop; it does not finish in CI
+       yet.
    * - DR4
      - CAL_DONE two cycles after unmute, while OUT still rings from the tone, put the zero 2.4% off.
      - blocking
@@ -103,22 +103,22 @@ in ``signoff/pending``.
        nothing about the cause. One cause was found in a reduced deck and removed: the delay cells of the clock
        generator kicked their internal nodes to -0.95 V and +2.17 V (see the failure notes). The rebuilt clock
        generator keeps every node within the rails by 0.1 V. The stops did not end there: with the truncation
-       tolerance at 7 the reduced deck still stops at clock edges at ss_cold unless either the clock generator or
-       every bootstrapped switch is replaced by an ideal stand-in, and with the tolerance at the XSPICE default of
-       1 it runs through. The decks keep that default. Why any stop is final: the kit's compiled models restart a
-       failed time point from the diverged iterate, so one Newton failure ends the run. The failures came on long
-       steps into a clock edge, and the benches now cap the step at 5 or 10 ns; the start-up runs at ss_cold and
-       ff_hot, the settling run at -40 C and whole calnotch runs at tt and ss_cold then finish.
-     - Hand runs of the bench decks listed in the failure notes, and the start-up and settling rows in CI. Still open
-       as ``timestep_stops``: at the truncation tolerance of 7 a 10-cycle calnotch deck still stops.
+       tolerance at 7 the reduced deck still stopped at clock edges at ss_cold unless the clock generator or every
+       bootstrapped switch was replaced by an ideal stand-in. Why any stop is final: the kit's compiled models
+       restart a failed time point from the diverged iterate, so one Newton failure ends the run. The failures came
+       on long steps into a clock edge, so the benches cap the step at 5 or 10 ns. With the static clock generator
+       (TR5) the decks run at the truncation tolerance of 7.
+     - Hand runs listed in the failure notes (whole calnotch at tt, thd and start-up at the three corners, settling at
+       ss_cold), and the start-up, supply, stability and thd rows in CI. Still open as ``timestep_stops``: reltol
+       1e-3 stops, and the search decks need a 5 ns cap at ss_cold.
    * - LR2
      - Simulation cost of 15 to 37 CPU-seconds a clock cycle; calnotch 72 to 175 CPU-minutes.
      - blocking
      - Each MOSFET costs about 4.9 us at every Newton iteration whether it moves or not, so devices were cut where
        the function allows: clock generator 252 to 99, bootstrapped switch 15 to 11, shared VMID boosters, tone
-       DAC 90 to 27, detector 217 to 81, input latches 6 to 4 each. The whole core went from 1150 to 680 MOSFETs.
-       The budget of 12 CPU-minutes for calnotch is still missed: with ideal phases and switches the rest of the
-       core alone needs 5.4 CPU-s a cycle at reltol 1e-4 against 2.7 (diagnostic decks, failure notes).
+       DAC 90 to 27, detector 217 to 81, input latches 6 to 4 each. The whole core went from 1150 to 680 MOSFETs,
+       and to 759 with the static clock generator (TR5) and the flip-around summer (TR4). The calnotch budget, now
+       30 CPU-minutes, is still missed (TR1).
      - ``bench/run.sh`` prints CPU and CPU per cycle; ``.ci/run`` prints the CPU sums; the README cost table.
        Listed as ``calnotch_cpu``.
    * - LR3
@@ -166,8 +166,9 @@ in ``signoff/pending``.
    * - CR3
      - reltol 1e-3 lets Newton stop within 0.5 to 0.7 mV, more than one trim step at the detector.
      - serious
-     - No tolerance looser than reltol 1e-4 is used; the truncation tolerance went from 7 back to 1.
-     - Every deck's options (``bench/hookup.inc``).
+     - No tolerance looser than reltol 1e-4 is used. The truncation tolerance of 7 was compared against 1 at ss_cold
+       (PR3).
+     - The comparison in the failure notes; every deck's options (``bench/hookup.inc``).
    * - CR4
      - A 2-decision window leaves 8e-4 of parts outside +-0.5% with the detector's noise.
      - serious

@@ -28,66 +28,89 @@ Every analog block is hand-written SPICE on the kit's sg13_lv MOSFETs, cap_cmim 
    (Icarus)    DAC_*, DET_SEL, DET_AZ, DET_CMP
 ```
 
-`clkgen` makes the two non-overlapping phases, their early versions and the mod-3 rotation; `midboost` lifts the gates
-of the switches at VMID, one booster for each phase; `bias` mirrors the
-10 uA reference into every OTA and the detector.
+`clkgen` makes the two non-overlapping phases, their early versions and the mod-3 rotation in static CMOS; `midboost`
+lifts the gates of the tone DAC's switches at VMID, one booster for each phase; `bias` mirrors the 10 uA reference
+into every OTA and the detector. The summer is a flip-around stage: Cs1 and Cs2 sample y[n] and x[n-1] in p2 and are
+flipped together onto OUT in p1, so no capacitor of the output path is held against VMID.
 
 ## Results
 
-Figures come from the schematic; no block is drawn yet. Each names the run that made it, all on this repository as
-committed. `signoff/pending` is the one list of what is unmet or not built, with figures and reasons, and CI prints
-it. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
+Figures come from the schematic; no block is drawn yet. Each names the run that made it. `signoff/pending` is the one
+list of what is unmet or not built, with figures and reasons, and CI prints it. Only a `signoff run` that ends in
+SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9 deg (tt), 74.7 deg (ss_cold), 71.3 deg (ff_hot) | `signoff run` in CI on 817b93b | met |
-| supply_current | <= 600 uA | 226.2 uA at tt | `signoff run` in CI on 817b93b | met |
-| startup | <= 20 cycles | 13 to 15 cycles over tt, ss_cold and ff_hot | `signoff run` in CI on 817b93b | met |
-| settling | <= 400 ns | 948.0 ns at -40 C and 990.4 ns at 85 C (yd) | `signoff run` in CI on 817b93b | missed |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | none in CI; hand runs of the calnotch deck outside CI on 817b93b gave CAL_DONE after 192 cycles and code 18 at every corner, with the notch -0.322% (255.17 kHz) and 48.3 dB at tt, -0.344% and 47.4 dB at ss_cold, -0.273% and 49.3 dB at ff_hot (no mismatch) | calnotch, whole circuit on transistors | open: 74 to 89 CPU-min a run |
-| thd | <= -46 dBc | none | thd, 88 cycles | open: about 25 to 30 CPU-min a run, estimated from the CPU a cycle of the whole calnotch runs |
+| stability | >= 60 deg | 72.9 deg at tt (worst of every OTA loop; 74.8 and 71.3 deg at ss_cold and ff_hot in the summer's redrawn cases) | `bench/run.sh stability tt`, hand run | met |
+| supply_current | <= 600 uA | 226.2 uA at tt | `bench/run.sh supply tt`, hand run | met |
+| startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `bench/run.sh startup CORNER`, hand runs | met |
+| settling | <= 400 ns | 926.6 ns at ss_cold, -40 C (yd, counted from the start of p1) | `bench/run.sh settling ss_cold`, hand run | missed |
+| thd | <= -46 dBc | -86.6, -83.2 and -60.1 dBc at tt, ss_cold and ff_hot (32-sample record) | `bench/run.sh thd CORNER`, hand runs (tt before the summer change) | met |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | at tt CAL_DONE after 192 cycles, code 17, notch +0.088% (256.22 kHz), 66.1 dB, effective imbalance 0.049%, every vote window unanimous (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
-The clock generator gives non-overlap gaps of 10.0 to 11.1 ns at tt, 14.0 to 15.0 ns at ss_cold and 7.9 to 8.8 ns
-at ff_hot, with early phases 4.5 to 4.9, 6.6 to 7.1 and 3.4 to 3.9 ns ahead (`bench/run.sh clkgen CORNER`). The
-detector makes every decision right in `bench/run.sh detector CORNER`, with a gain of 223, 338 and 207 ahead of the
-latch and an offset of +59, +1 and -78 uV at tt, ss_cold and ff_hot (no mismatch). The bootstrapped switch
-has at most 1.34 kOhm over 0.3 to 0.8 V at ss_cold (`bench/run.sh bootsw ss_cold`). These are block benches outside
-the locked rows.
+The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs) is +0.301%, +0.077% and
+-0.141% at codes 16, 17 and 18, with 56.5, 67.4 and 62.6 dB and an effective summer imbalance of 0.030 to 0.047%. The
+crossing therefore lies at code 17.35, and a search whose decisions are right ends at code 17.
+
+The clock generator gives non-overlap gaps of 7.6 and 8.6 ns at tt, 9.0 and 10.2 ns at ss_cold and 6.7 and 7.6 ns at
+ff_hot, at least 1.9 times twice the slowest switch turn-off, with early phases 4.0 to 6.4 ns ahead and every node
+within 50 mV of the rails (`bench/run.sh clkgen CORNER`). The detector makes every decision right in
+`bench/run.sh detector CORNER`, with a gain of 172, 224 and 130 ahead of the latch. Its offset has a part chopped by
+the alternating vote of +128, +13 and +16 uV and a part locked to DET_SEL and the tone of +25, -52 and +46 uV at tt,
+ss_cold and ff_hot (no mismatch). The bootstrapped switch has at most 1.34 kOhm over 0.3 to 0.8 V at ss_cold
+(`bench/run.sh bootsw ss_cold`). These are block benches outside the locked rows.
 
 ## Simulation cost
 
 Every MOSFET of the kit is a compiled Verilog-A model that ngspice evaluates at every Newton iteration, moving or
 not, at about 4.9 us each. The cost of a clock cycle is therefore the MOSFET count times the iterations of that
-cycle.
+cycle. One Newton failure ends a run, because the compiled models restart a failed time point from the diverged
+iterate, so the decks cap their time step (see `doc/failures.md`).
 
-| Block | MOSFETs before | MOSFETs now |
-|---|---|---|
-| clkgen | 252 | 99 |
-| xs and yd holds (shrot3, each) | 112 | 88 |
-| x2 (sh1) | 47 | 39 |
-| all-pass core (apcore) | 97 | 81 |
-| summer | 107 | 53 |
-| tone DAC | 90 | 27 |
-| detector | 217 | 81 |
-| input latches, buffers, mute switches | 106 | 86 |
-| VMID boosters | 0 | 20 |
-| bias | 10 | 10 |
-| notch_core in all | 1150 | 680 |
-
-| Run | Corner | Accepted points a cycle | CPU-s a cycle |
+| Block | MOSFETs, first circuit | MOSFETs, previous | MOSFETs now |
 |---|---|---|---|
-| before: core with logic at fixed levels, 8 cycles, truncation tolerance 7 | tt | 586 | 25.0 |
-| before: the same | ss_cold | 632 | 25.7 |
-| now: calnotch, first 12 cycles, truncation tolerance 7 | tt | 508 | 12.3 |
-| now: core with logic at fixed levels, 8 cycles, truncation tolerance 1 | tt | 936 | 28.7 |
-| now: the same | ss_cold | 1143 | 22.3 |
-| now, with the 81-MOSFET detector and 99-MOSFET clock generator: calnotch, first 12 cycles, truncation tolerance 1, other runs on the machine | tt | 1067 | 20.8 |
+| clkgen | 252 | 99 | 170 |
+| xs and yd holds (shrot3, each) | 112 | 88 | 88 |
+| x2 (sh1) | 47 | 39 | 39 |
+| all-pass core (apcore) | 97 | 81 | 81 |
+| summer | 107 | 53 | 61 |
+| tone DAC | 90 | 27 | 27 |
+| detector | 217 | 81 | 81 |
+| input latches, buffers, mute switches | 106 | 86 | 86 |
+| VMID boosters | 0 | 20 | 20 |
+| bias | 10 | 10 | 10 |
+| notch_core in all | 1150 | 680 | 759 |
 
-The benches keep the truncation tolerance at 1, the XSPICE default, and cap the time step at 5 or 10 ns, because
-with the kit's compiled models a single Newton failure ends a run (see `doc/failures.md`). calnotch then needs 74 to
-89 CPU-minutes against its budget of 12, so CI runs it for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run and per clock cycle, and `.ci/run` prints
-the CPU sum of the sign-off and of the whole CI.
+The first 12 cycles of calnotch (stop time 10 cycles after reset release), diagnostic decks, one run each, with other
+runs on the machine, so CPU seconds can be off by 15 to 30%:
+
+| Deck | Corner | Accepted points a cycle | Newton iterations a cycle | CPU-s a cycle |
+|---|---|---|---|---|
+| previous clock generator, truncation tolerance 1, 10 ns cap | tt | 1067 | 4500 | 20.8 |
+| previous clock generator, truncation tolerance 7, 10 ns cap | tt, ss_cold | stops at 0.838 and 2.220 us | | |
+| static clock generator, truncation tolerance 7, 10 ns cap | tt | 581 | 2690 | 14.0 |
+| the same | ss_cold | 629 | 2936 | 14.9 |
+| ideal phase sources, truncation tolerance 7, 10 ns cap | tt | 511 | 2062 | 6.5 |
+| the same | ss_cold | 561 | 2344 | 7.6 |
+| static clock generator, reltol 1e-3 | tt, ss_cold | stops | | |
+| ideal phase sources, reltol 1e-3, 10 ns cap | tt | 316 | 1204 | 3.6 |
+
+Whole runs on the netlist as committed, hand runs outside CI with up to eight runs on the machine:
+
+| Run | Corner | CPU-min | CPU-s a cycle | Result |
+|---|---|---|---|---|
+| calnotch, 264 cycles, 10 ns cap | tt | 61.8 | 14.0 | code 17, +0.088%, 66.1 dB |
+| thd, 58 cycles | tt, ss_cold, ff_hot | 14.2, 14.5, 12.4 | 14.6, 15.0, 12.8 | -86.6, -83.2, -60.1 dBc |
+| startup, 36 cycles | tt, ss_cold, ff_hot | 9.6, 10.7, 9.2 | 16.1, 17.9, 15.3 | 16, 14, 13 cycles |
+| supply, 36.5 cycles | tt | 10.2 | 16.7 | 226.2 uA |
+| forced-code record, 85 cycles | tt, ss_cold | 18.9, 20.5 | 13.3, 14.5 | |
+
+The benches run at reltol 1e-4 and the truncation tolerance of 7, which `doc/failures.md` compares against 1 at
+ss_cold. reltol 1e-3 stops with every clock generator tried and also with ideal phases at ss_cold, so it is not used.
+calnotch therefore stays above its budget of 30 CPU-minutes, and ten such runs do not fit in CI's 120 minutes on
+8 cores, so CI runs calnotch for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run
+and per clock cycle, and `.ci/run` prints the CPU sum of the sign-off and of the whole CI and its wall time.
 
 ## Running it
 
@@ -102,7 +125,7 @@ make test
 ```
 
 Run the main job, the calibrated notch at the typical corner, with a plot of its measured response in
-`build/response_tt.png`. It prints its progress in clock cycles and takes about 80 minutes of CPU:
+`build/response_tt.png`. It prints its progress in clock cycles and takes about an hour of CPU:
 
 ```
 make notch

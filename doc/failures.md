@@ -327,3 +327,40 @@ and about +0.24 mV in place (an estimate from the mean latch input over the gain
 cause is not found; one contributor is the older capacitor drifting by about 86 uV over its wait on INN, about 7 pA,
 which is probably gate leakage of the input pair. It leaves a dead zone of about half a trim step. Mismatch and noise
 were not run.
+
+## Truncation tolerance of 7 against 1
+
+The whole-circuit decks now run at the truncation tolerance of 7 in place of the 1 that the XSPICE bridges set, so
+the two were compared at ss_cold, where a trim step is smallest (hand runs on this netlist, one each). The first
+`.option xtrtol` of a deck wins over later ones, so the runs at 1 set it with `set xtrtol=1` in the control block,
+which `bench/run.sh` now does for an `option.xtrtol` override; an earlier pair of runs with a second `.option` line had
+both run at 7 and gave identical figures.
+
+| Figure (ss_cold) | tolerance 7 | tolerance 1 | difference | limit |
+|---|---|---|---|---|
+| notch at forced code 17 (`bench/forced.sp`) | +0.0866% | +0.0888% | 0.0022% | 0.02% |
+| attenuation at code 17 | 66.94 dB | 66.75 dB | 0.19 dB | |
+| settling of x, x2, y, yd, OUT at -40 C (`bench/settling.sp`) | 165.0, 498.2, 295.3, 926.6, 187.4 ns | 164.8, 498.1, 295.1, 926.7, 186.3 ns | at most 1.1 ns | 10 ns |
+| detector latch input at the 20 compares of the first two vote windows and the start before them, referred to the input by the gain of 224 (`bench/search_head.sp`, 5 ns cap) | | | at most 30 uV | 50 uV |
+| CPU a cycle of the forced record, of the search record | 14.5 s, 16.5 s | 24.9 s, 28.3 s | | |
+
+`bench/detector.sp` has no XSPICE bridge, so it always runs at the truncation tolerance of 7, and it decides every
+compare of +-0.2 mV and +-1 mV right at the three corners. reltol 1e-3 was not compared, because no deck runs through
+at it.
+
+## Where the search ends
+
+The live notch at forced trim codes, from `make forced-sweep` at tt (hand runs on this netlist, `bench/forced.sp`,
+one run each), places the crossing at code 17.35:
+
+| Code | Notch | Attenuation | Effective imbalance |
+|---|---|---|---|
+| 16 | +0.301% | 56.5 dB | 0.030% |
+| 17 | +0.077% | 67.4 dB | 0.039% |
+| 18 | -0.141% | 62.6 dB | 0.047% |
+
+A whole calnotch run at tt on the same netlist (hand run with a 10 ns step cap, 61.8 CPU-min with up to eight runs on
+the machine) raised CAL_DONE after 192 cycles and ended at code 17, 0.35 step below the crossing, with the notch at
++0.088% and 66.1 dB, an effective imbalance of 0.049%. Every one of its five vote windows was unanimous, with no tie.
+Before the summer and the detector were changed the same search ended at code 18 (-0.32%, 48.3 dB), 1.36 steps from
+the crossing.
