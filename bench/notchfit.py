@@ -192,32 +192,31 @@ def trim_code(table, vdd):
     return sum(int(table[f"v(trim{bit})"][-1] > vdd / 2) << bit for bit in range(5))
 
 
-def measure(table, vdd):
+def record_figures(table, vdd):
+    """Figures of the probe record from CAL_DONE on, and the cycles from reset release to CAL_DONE."""
     record_in, record_out, cycles = take_record(table, vdd)
     notch, attenuation, imbalance = response_figures(record_in, record_out)
-    return {
+    figures = {
         "notch_error_pct": 100 * (notch / NOTCH_TARGET - 1),
         "atten_db": attenuation,
         "imbalance_pct": 100 * imbalance,
-        "cal_cycles": round(cycles),
         "trim_code": trim_code(table, vdd),
         "notch_khz": notch / 1e3,
-        "ref_ripple_uv": reference_ripple(table, vdd),
-        **search_decisions(table, vdd),
     }
+    return figures, cycles
+
+
+def measure(table, vdd):
+    figures, cycles = record_figures(table, vdd)
+    figures["cal_cycles"] = round(cycles)
+    figures["ref_ripple_uv"] = reference_ripple(table, vdd)
+    figures.update(search_decisions(table, vdd))
+    return figures
 
 
 def measure_forced(table, vdd):
     """Figures of a record taken with FORCE high, which has no search."""
-    record_in, record_out, _ = take_record(table, vdd)
-    notch, attenuation, imbalance = response_figures(record_in, record_out)
-    return {
-        "notch_error_pct": 100 * (notch / NOTCH_TARGET - 1),
-        "atten_db": attenuation,
-        "imbalance_pct": 100 * imbalance,
-        "trim_code": trim_code(table, vdd),
-        "notch_khz": notch / 1e3,
-    }
+    return record_figures(table, vdd)[0]
 
 
 def latch_inputs(table, vdd):
