@@ -2,6 +2,9 @@
 # Run one bench deck by hand at one corner, outside signoff
 # usage: bench/run.sh BENCH [tt|ss_cold|ff_hot] [NAME=VALUE ...], where option.NAME=VALUE sets a simulator option
 set -euo pipefail
+
+# The whole script is one function, so bash has read all of it before it starts a run that may outlast an edit.
+main() {
 bench=$1
 corner=${2:-tt}
 shift $(( $# < 2 ? $# : 2 ))
@@ -86,3 +89,6 @@ end=$(tr '\r' '\n' < run.log | grep -o 'Reference value : *[0-9.e+-]*' | tail -n
 awk -v c="$cpu" -v t="${end:-0}" -v p="$period" 'BEGIN {
   printf "cpu_s = %.1f\ncycles = %.1f\n", c, t / p
   if (t > 0) printf "cpu_per_cycle_s = %.2f\n", c * p / t }'
+}
+
+main "$@"
