@@ -204,10 +204,11 @@ in ``signoff/pending``.
      - The detector's compare connection closes about 0.3 us into the compare cycle, after VMID and VG have
        recovered from the clock edge; the locked part on the bench is now +25, -52 and +46 uV at tt, ss_cold and
        ff_hot. The chopped part at tt (+128 uV on the bench) still misses 0.1 mV. With this detector the calnotch
-       deck at ss_cold stops at its first compare of the search (failure notes).
+       deck at ss_cold stopped at its first compare of the search with a 10 ns step cap, and runs through with 5 ns.
+       The search now ends at code 17 at the three corners, 0.35 step below the live crossing at tt.
      - ``bench/detector.sp`` with both input patterns; calnotch prints each window's decisions split by DET_SEL and
-       ``tied_windows``; the forced-code sweep at tt in the failure notes. Listed as ``detector_offset`` and
-       ``detector_stop``.
+       ``tied_windows``; the forced-code sweep at tt and whole calnotch runs at the three corners in the failure notes.
+       Listed as ``detector_offset``; the mismatch samples of the notch row do not finish in CI yet.
    * - TR3
      - A root of the fitted quadratic lies up to 0.06% below the true minimum for a summer imbalance of 0.7%.
      - serious

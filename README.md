@@ -41,12 +41,12 @@ SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9 deg at tt (worst of every OTA loop; 74.8 and 71.3 deg at ss_cold and ff_hot in the summer's redrawn cases) | `bench/run.sh stability tt`, hand run | met |
-| supply_current | <= 600 uA | 226.2 uA at tt | `bench/run.sh supply tt`, hand run | met |
-| startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `bench/run.sh startup CORNER`, hand runs | met |
-| settling | <= 400 ns | 926.6 ns at ss_cold, -40 C (yd, counted from the start of p1) | `bench/run.sh settling ss_cold`, hand run | missed |
-| thd | <= -46 dBc | -86.6, -83.2 and -60.1 dBc at tt, ss_cold and ff_hot (32-sample record) | `bench/run.sh thd CORNER`, hand runs (tt before the summer change) | met |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | at tt CAL_DONE after 192 cycles, code 17, notch +0.088% (256.22 kHz), 66.1 dB, effective imbalance 0.049%, every vote window unanimous (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them |
+| stability | >= 60 deg | 72.9, 74.7 and 71.3 deg at tt, ss_cold and ff_hot (worst of every OTA loop) | `.ci/run` on a clean clone of dd25ac4 | met |
+| supply_current | <= 600 uA | 226.2 uA at tt | `.ci/run` on a clean clone of dd25ac4 | met |
+| startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `.ci/run` on a clean clone of dd25ac4 | met |
+| settling | <= 400 ns | 926.6 ns at -40 C and 978.9 ns at 85 C (yd, counted from the start of p1) | `.ci/run` on a clean clone of dd25ac4 | missed |
+| thd | <= -46 dBc | -87.5, -83.2 and -60.1 dBc at tt, ss_cold and ff_hot (32-sample record) | `.ci/run` on a clean clone of dd25ac4 | met |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch as committed, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
 The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs) is +0.301%, +0.077% and
@@ -101,6 +101,7 @@ Whole runs on the netlist as committed, hand runs outside CI with up to eight ru
 | Run | Corner | CPU-min | CPU-s a cycle | Result |
 |---|---|---|---|---|
 | calnotch, 264 cycles, 10 ns cap | tt | 61.8 | 14.0 | code 17, +0.088%, 66.1 dB |
+| calnotch as committed, 264 cycles, 5 ns cap | tt, ss_cold, ff_hot | 71.0, 77.0, 68.8 | 16.1, 17.5, 15.6 | code 17, +0.081%, +0.095%, +0.096% |
 | thd, 58 cycles | tt, ss_cold, ff_hot | 14.2, 14.5, 12.4 | 14.6, 15.0, 12.8 | -86.6, -83.2, -60.1 dBc |
 | startup, 36 cycles | tt, ss_cold, ff_hot | 9.6, 10.7, 9.2 | 16.1, 17.9, 15.3 | 16, 14, 13 cycles |
 | supply, 36.5 cycles | tt | 10.2 | 16.7 | 226.2 uA |
@@ -110,7 +111,9 @@ The benches run at reltol 1e-4 and the truncation tolerance of 7, which `doc/fai
 ss_cold. reltol 1e-3 stops with every clock generator tried and also with ideal phases at ss_cold, so it is not used.
 calnotch therefore stays above its budget of 30 CPU-minutes, and ten such runs do not fit in CI's 120 minutes on
 8 cores, so CI runs calnotch for 4 minutes only and lists its rows as open. `bench/run.sh` prints the CPU of each run
-and per clock cycle, and `.ci/run` prints the CPU sum of the sign-off and of the whole CI and its wall time.
+and per clock cycle, and `.ci/run` prints the CPU sum of the sign-off and of the whole CI and its wall time. On a clean
+clone of dd25ac4 it took 1541 s of wall time and 131.1 CPU-minutes on 8 cores, with every calnotch point cut at its
+time-out.
 
 ## Running it
 
@@ -125,7 +128,7 @@ make test
 ```
 
 Run the main job, the calibrated notch at the typical corner, with a plot of its measured response in
-`build/response_tt.png`. It prints its progress in clock cycles and takes about an hour of CPU:
+`build/response_tt.png`. It prints its progress in clock cycles and takes about 70 minutes of CPU:
 
 ```
 make notch
