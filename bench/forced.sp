@@ -8,13 +8,7 @@ Forced trim code, live probe record
 .param tstop={trel+83*ts}
 .param force=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=1
 .include hookup.inc
-
-* blocker at bin 24 (256 kHz), probes at bins 23 and 25, wanted tone at bin 6, 0.2 V peak in all
-VT24 in_src n1 SIN(0 0.05 {24*fs/64})
-VT23 n1 n2 SIN(0 0.05 {23*fs/64})
-VT25 n2 n3 SIN(0 0.05 {25*fs/64})
-VT6 n3 n4 SIN(0 0.05 {6*fs/64})
-VINDC n4 0 PWL(0 0 {tramp} {vdd/2})
+.include probes.inc
 
 .tran 10n {tstop} uic
 .save v(clk) v(in_src) v(out) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
