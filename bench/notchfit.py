@@ -257,9 +257,9 @@ def report(argv, data_name, measure_function):
     return 0
 
 
+MODES = {"--latch": ("search_head.dat", latch_inputs), "--forced": ("forced.dat", measure_forced)}
+
 if __name__ == "__main__":
-    if "--latch" in sys.argv:
-        sys.exit(report([word for word in sys.argv if word != "--latch"], "search_head.dat", latch_inputs))
-    if "--forced" in sys.argv:
-        sys.exit(report([word for word in sys.argv if word != "--forced"], "forced.dat", measure_forced))
-    sys.exit(report(sys.argv, "calnotch.dat", measure))
+    flags = [word for word in sys.argv if word in MODES]
+    data_name, measure_function = MODES[flags[0]] if flags else ("calnotch.dat", measure)
+    sys.exit(report([word for word in sys.argv if word not in MODES], data_name, measure_function))
