@@ -119,7 +119,7 @@ RCH2_6 s_6 vchoke 1G
 CWOUT_6 out_6 0 20f  $ estimated wire load
 CWSUM_6 s_6 0 10f  $ estimated wire load
 
-* 7. yd flip phase: C_h in feedback, Ca on the output
+* 7. yd flip phase in p2: C_h in feedback, Ca on the output
 IBIAS_7 vdd ibias_7 10u
 XBIAS_7 ibias_7 vbp_7 vbpc_7 vbnc_7 vbn_7 vdd 0 bias
 XOTA_7 vg inn_7 out_7 vbp_7 vbpc_7 vbnc_7 vbn_7 vdd 0 ota_fc
@@ -136,40 +136,62 @@ RCH2_7 s_7 vchoke 1G
 CWOUT_7 out_7 0 20f  $ estimated wire load
 CWSUM_7 s_7 0 10f  $ estimated wire load
 
-* 8. summer p1: Cs1 and Cs2 flipped onto the output, pin and detector on the output
+* 8. yd flip phase in p1: C_h in feedback, only wiring and off switches on the output
+* Ca takes YD in p2 alone, so in p1 the OTA drives its own feedback network and nothing else. The off switches are
+* the two idle flips and Ca's, each an NMOS held off with its far side on a quiet node.
 IBIAS_8 vdd ibias_8 10u
 XBIAS_8 ibias_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 bias
 XOTA_8 vg inn_8 out_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 ota_fc
 VPRB_8 inn_8 s_8 DC 0 AC 1
 IINJ_8 0 s_8 DC 0 AC 0
-Xs1_8 s_8 b1_8 cap_cmim w=25.6u l=25.6u
-Xf1_8 out_8 vboot b1_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xs2_8 s_8 b2_8 cap_cmim w=25.6u l=25.6u
-Xf2_8 out_8 vboot b2_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Cpin_8 out_8 0 1p
-Xd_8 out_8 vboot db_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-Xd_8 dt_8 db_8 cap_cmim w=18.2u l=18.2u
-Xdt_8 dt_8 vdd vg 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xb_8 out_8 vboot hb_8 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xh_8 ht_8 hb_8 cap_cmim w=25.6u l=25.6u
+Xt_8 ht_8 vdd s_8 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xf1_8 out_8 0 vmid 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xf2_8 out_8 0 vmid 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xa_8 out_8 0 vmid 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xt1_8 vg 0 s_8 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xt2_8 vg 0 s_8 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 LCH_8 out_8 ch_8 1G
 RCH1_8 ch_8 s_8 1G
 RCH2_8 s_8 vchoke 1G
-CWOUT_8 out_8 0 30f  $ estimated wire load
-CWSUM_8 s_8 0 10f  $ estimated wire load
+CWOUT_8 out_8 0 50f  $ estimated wire load, shrot3 output and the run to apcore
+CWSUM_8 s_8 0 13f  $ estimated wire load
 
-* 9. summer p2: unity-gain reset, Cs1 and Cs2 on the summing node, pin load on the output
+* 9. summer p1: Cs1 and Cs2 flipped onto the output, pin and detector on the output
 IBIAS_9 vdd ibias_9 10u
 XBIAS_9 ibias_9 vbp_9 vbpc_9 vbnc_9 vbn_9 vdd 0 bias
 XOTA_9 vg inn_9 out_9 vbp_9 vbpc_9 vbnc_9 vbn_9 vdd 0 ota_fc
 VPRB_9 inn_9 s_9 DC 0 AC 1
 IINJ_9 0 s_9 DC 0 AC 0
-Xr_9 s_9 vdd out_9 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xs1_9 s_9 b1_9 cap_cmim w=25.6u l=25.6u
-Xm1_9 vmid vboot b1_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xf1_9 out_9 vboot b1_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xs2_9 s_9 b2_9 cap_cmim w=25.6u l=25.6u
-Xm2_9 vmid vboot b2_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xf2_9 out_9 vboot b2_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Cpin_9 out_9 0 1p
+Xd_9 out_9 vboot db_9 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xd_9 dt_9 db_9 cap_cmim w=18.2u l=18.2u
+Xdt_9 dt_9 vdd vg 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+LCH_9 out_9 ch_9 1G
+RCH1_9 ch_9 s_9 1G
+RCH2_9 s_9 vchoke 1G
 CWOUT_9 out_9 0 30f  $ estimated wire load
 CWSUM_9 s_9 0 10f  $ estimated wire load
+
+* 10. summer p2: unity-gain reset, Cs1 and Cs2 on the summing node, pin load on the output
+IBIAS_10 vdd ibias_10 10u
+XBIAS_10 ibias_10 vbp_10 vbpc_10 vbnc_10 vbn_10 vdd 0 bias
+XOTA_10 vg inn_10 out_10 vbp_10 vbpc_10 vbnc_10 vbn_10 vdd 0 ota_fc
+VPRB_10 inn_10 s_10 DC 0 AC 1
+IINJ_10 0 s_10 DC 0 AC 0
+Xr_10 s_10 vdd out_10 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xs1_10 s_10 b1_10 cap_cmim w=25.6u l=25.6u
+Xm1_10 vmid vboot b1_10 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xs2_10 s_10 b2_10 cap_cmim w=25.6u l=25.6u
+Xm2_10 vmid vboot b2_10 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Cpin_10 out_10 0 1p
+CWOUT_10 out_10 0 30f  $ estimated wire load
+CWSUM_10 s_10 0 10f  $ estimated wire load
 
 .option method=gear reltol=1e-4
 .control
@@ -199,6 +221,8 @@ alter @VPRB_8[acmag] = 0
 alter @IINJ_8[acmag] = 1
 alter @VPRB_9[acmag] = 0
 alter @IINJ_9[acmag] = 1
+alter @VPRB_10[acmag] = 0
+alter @IINJ_10[acmag] = 1
 ac dec 20 1k 2g
 
 * combine the runs: Tv = -v(s)/v(inn), Ti = (1 - i)/i where i = -i(VPRB) is the share of the injected
@@ -223,12 +247,15 @@ let ti = (1 + i(VPRB_6))/(-i(VPRB_6))
 let t_core_p2 = (tv*ti - 1)/(2 + tv + ti)
 let tv = -{$voltage_run}.v(s_7)/{$voltage_run}.v(inn_7)
 let ti = (1 + i(VPRB_7))/(-i(VPRB_7))
-let t_yd = (tv*ti - 1)/(2 + tv + ti)
+let t_yd_p2 = (tv*ti - 1)/(2 + tv + ti)
 let tv = -{$voltage_run}.v(s_8)/{$voltage_run}.v(inn_8)
 let ti = (1 + i(VPRB_8))/(-i(VPRB_8))
-let t_sum_p1 = (tv*ti - 1)/(2 + tv + ti)
+let t_yd_p1 = (tv*ti - 1)/(2 + tv + ti)
 let tv = -{$voltage_run}.v(s_9)/{$voltage_run}.v(inn_9)
 let ti = (1 + i(VPRB_9))/(-i(VPRB_9))
+let t_sum_p1 = (tv*ti - 1)/(2 + tv + ti)
+let tv = -{$voltage_run}.v(s_10)/{$voltage_run}.v(inn_10)
+let ti = (1 + i(VPRB_10))/(-i(VPRB_10))
 let t_sum_p2 = (tv*ti - 1)/(2 + tv + ti)
 
 * write the loop gains for stability_pm.py
@@ -244,13 +271,15 @@ let re_core_p1 = real(t_core_p1)
 let im_core_p1 = imag(t_core_p1)
 let re_core_p2 = real(t_core_p2)
 let im_core_p2 = imag(t_core_p2)
-let re_yd = real(t_yd)
-let im_yd = imag(t_yd)
+let re_yd_p1 = real(t_yd_p1)
+let im_yd_p1 = imag(t_yd_p1)
+let re_yd_p2 = real(t_yd_p2)
+let im_yd_p2 = imag(t_yd_p2)
 let re_sum_p1 = real(t_sum_p1)
 let im_sum_p1 = imag(t_sum_p1)
 let re_sum_p2 = real(t_sum_p2)
 let im_sum_p2 = imag(t_sum_p2)
-wrdata stability_loop.dat re_xs_p1 im_xs_p1 re_xs_p2 im_xs_p2 re_x2_p1 im_x2_p1 re_x2_p2 im_x2_p2 re_core_p1 im_core_p1 re_core_p2 im_core_p2 re_yd im_yd re_sum_p1 im_sum_p1 re_sum_p2 im_sum_p2
+wrdata stability_loop.dat re_xs_p1 im_xs_p1 re_xs_p2 im_xs_p2 re_x2_p1 im_x2_p1 re_x2_p2 im_x2_p2 re_core_p1 im_core_p1 re_core_p2 im_core_p2 re_yd_p1 im_yd_p1 re_yd_p2 im_yd_p2 re_sum_p1 im_sum_p1 re_sum_p2 im_sum_p2
 
 * phase margin at the first unity-gain crossing
 * A margin stays at -1000 when its crossing cannot be found, so a broken run can never pass.
@@ -315,15 +344,25 @@ print pm_core_p2
 if pm_core_p2 < worst_pm_deg
   let worst_pm_deg = pm_core_p2
 end
-let pm_yd = -1e3
-let mag = mag(t_yd)
-let phase = 180/pi*cph(t_yd)
-meas ac fc_yd when mag=1 fall=1
-meas ac ph_yd find phase at=fc_yd
-let pm_yd = ph_yd + 180 - 360*floor((ph_yd + 360)/360)
-print pm_yd
-if pm_yd < worst_pm_deg
-  let worst_pm_deg = pm_yd
+let pm_yd_p1 = -1e3
+let mag = mag(t_yd_p1)
+let phase = 180/pi*cph(t_yd_p1)
+meas ac fc_yd_p1 when mag=1 fall=1
+meas ac ph_yd_p1 find phase at=fc_yd_p1
+let pm_yd_p1 = ph_yd_p1 + 180 - 360*floor((ph_yd_p1 + 360)/360)
+print pm_yd_p1
+if pm_yd_p1 < worst_pm_deg
+  let worst_pm_deg = pm_yd_p1
+end
+let pm_yd_p2 = -1e3
+let mag = mag(t_yd_p2)
+let phase = 180/pi*cph(t_yd_p2)
+meas ac fc_yd_p2 when mag=1 fall=1
+meas ac ph_yd_p2 find phase at=fc_yd_p2
+let pm_yd_p2 = ph_yd_p2 + 180 - 360*floor((ph_yd_p2 + 360)/360)
+print pm_yd_p2
+if pm_yd_p2 < worst_pm_deg
+  let worst_pm_deg = pm_yd_p2
 end
 let pm_sum_p1 = -1e3
 let mag = mag(t_sum_p1)
