@@ -119,7 +119,7 @@ RCH2_6 s_6 vchoke 1G
 CWOUT_6 out_6 0 20f  $ estimated wire load
 CWSUM_6 s_6 0 10f  $ estimated wire load
 
-* 7. yd flip phase in p2: C_h in feedback, Ca on the output
+* 7. yd flip phase in p2: C_h in feedback, Ca and the YD load on the output
 IBIAS_7 vdd ibias_7 10u
 XBIAS_7 ibias_7 vbp_7 vbpc_7 vbnc_7 vbn_7 vdd 0 bias
 XOTA_7 vg inn_7 out_7 vbp_7 vbpc_7 vbnc_7 vbn_7 vdd 0 ota_fc
@@ -133,12 +133,13 @@ Xca_7 vg ca_7 cap_cmim w=36.9u l=36.9u
 LCH_7 out_7 ch_7 1G
 RCH1_7 ch_7 s_7 1G
 RCH2_7 s_7 vchoke 1G
-CWOUT_7 out_7 0 20f  $ estimated wire load
+XCYD_7 out_7 0 cap_cmim w=31.4u l=31.4u
+CWOUT_7 out_7 0 50f  $ estimated wire load, shrot3 output and the run to apcore
 CWSUM_7 s_7 0 10f  $ estimated wire load
 
-* 8. yd flip phase in p1: C_h in feedback, only wiring and off switches on the output
-* Ca takes YD in p2 alone, so in p1 the OTA drives its own feedback network and nothing else. The off switches are
-* the two idle flips and Ca's, each an NMOS held off with its far side on a quiet node.
+* 8. yd flip phase in p1: C_h in feedback, the YD load, wiring and off switches on the output
+* Ca takes YD in p2 alone, so in p1 the YD load is all that the OTA drives beside its own feedback network. The off
+* switches are the two idle flips and Ca's, each an NMOS held off with its far side on a quiet node.
 IBIAS_8 vdd ibias_8 10u
 XBIAS_8 ibias_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 bias
 XOTA_8 vg inn_8 out_8 vbp_8 vbpc_8 vbnc_8 vbn_8 vdd 0 ota_fc
@@ -155,6 +156,7 @@ Xt2_8 vg 0 s_8 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 LCH_8 out_8 ch_8 1G
 RCH1_8 ch_8 s_8 1G
 RCH2_8 s_8 vchoke 1G
+XCYD_8 out_8 0 cap_cmim w=31.4u l=31.4u
 CWOUT_8 out_8 0 50f  $ estimated wire load, shrot3 output and the run to apcore
 CWSUM_8 s_8 0 13f  $ estimated wire load
 

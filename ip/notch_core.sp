@@ -56,6 +56,9 @@ XX2 X X2 VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS sh1
 XAP X X2 YD Y VG P1 P1E P2 T0B T1B T2B T3B T4B VBP VBPC VBNC VBN VDD VSS apcore
 XYD Y YD SY VG YD_S0 YD_S1 YD_S2 YD_SE0 YD_SE1 YD_SE2 YD_F0 YD_F1 YD_F2 YD_FE0 YD_FE1 YD_FE2
 + VBP VBPC VBNC VBN VDD VSS shrot3
+* Load YD in both phases. Ca joins it in p2 alone, and in p1 the hold OTA would drive only its feedback network,
+* with a unity-gain frequency among its folding poles.
+XCYD YD VSS cap_cmim w=31.4u l=31.4u  $ 1.48 pF, p1 margin above 70 deg at ss_cold
 
 * output and residual detector
 XSUM Y X OUT VG P1 P2 P2E VBP VBPC VBNC VBN VDD VSS summer

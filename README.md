@@ -41,7 +41,7 @@ SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 15.9, 9.4 and 22.0 deg at tt, ss_cold and ff_hot (yd in p1, the worst OTA loop) | `signoff sim signoff/notch.toml stability --corner CORNER` | fails at tt, ss_cold and ff_hot |
+| stability | >= 60 deg | 72.9, 74.7 and 71.3 deg at tt, ss_cold and ff_hot (x2 in p2, the worst OTA loop); yd has 73.8, 72.6 and 73.3 deg in p1 | `signoff sim signoff/notch.toml stability --corner CORNER` | met |
 | supply_current | <= 600 uA | 226.2 uA at tt | `.ci/run` on a clean clone of dd25ac4 | met |
 | startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `.ci/run` on a clean clone of dd25ac4 | met |
 | settling | <= 400 ns | 926.6 ns at -40 C and 978.9 ns at 85 C (yd, counted from the start of p1) | `.ci/run` on a clean clone of dd25ac4 | missed |
