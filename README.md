@@ -46,7 +46,7 @@ SIGNOFF PASS is signed off.
 | startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `.ci/run` on a clean clone of dd25ac4 | met |
 | settling | <= 400 ns | 926.6 ns at -40 C and 978.9 ns at 85 C (yd, counted from the start of p1) | `.ci/run` on a clean clone of dd25ac4 | missed |
 | thd | <= -46 dBc | -87.5, -83.2 and -60.1 dBc at tt, ss_cold and ff_hot (32-sample record) | `.ci/run` on a clean clone of dd25ac4 | met |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch as committed, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch as committed, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
 The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs) is +0.301%, +0.077% and
@@ -163,6 +163,6 @@ bash .ci/run
 | CLK | input | 682.667 kHz, 0 to VDD; p1 while low, p2 while high |
 | RST_N | input | asynchronous reset, low active; calibration starts at release |
 | IN | input | analog input near VMID, 400 mVpp at most, through up to 2 kOhm |
-| OUT | output | filter output, valid at the end of p1 |
+| OUT | output | filter output, valid at the end of p1, for a 1 pF load; a lighter load leaves the summer's phase margin below 60 deg |
 | FORCE, TRIM_IN[4:0] | input | FORCE high holds the calibration and applies TRIM_IN with the input live; its fall restarts the calibration |
 | TRIM[4:0], CAL_DONE | output | trim code in use; CAL_DONE is high once OUT is valid, 192 cycles after reset release or 16 cycles after FORCE rises |
