@@ -53,8 +53,8 @@ in ``signoff/pending``.
      - serious
      - yd flips y[n-2] from the start of p1 and holds it through p2 (``YD_F`` of the clock generator spans the
        cycle).
-     - Row settling, core measured in place with yd driving Ca (``bench/settling.sp``): 927.5 ns and 937.1 ns at
-       ss_cold, -40 C and 85 C, set by yd counted from the start of p1 and by x2 at 85 C (608.5 ns); missed and
+     - Row settling, core measured in place with yd driving Ca (``bench/settling.sp``): 935.8 ns and 991.6 ns at
+       ss_cold, -40 C and 85 C, set by yd counted from the start of p1, with x2 at 632.8 ns at 85 C; missed and
        listed.
    * - DR6
      - The boosted gate reaches VIN + VDD = 2.2 V at ff_hot, so a rule on every terminal pair cannot hold.
@@ -95,6 +95,11 @@ in ``signoff/pending``.
      - ``bench/detector.sp``: decisions 1 0 1 0 1 0 for alternating +-0.2 mV and +-1 mV with alternating
        ``DET_SEL`` at all three corners (hand runs). No sign-off row runs this bench, so the case is listed in
        ``signoff/pending`` until the calnotch notch row covers it in the whole loop.
+   * - SR2
+     - In p1 the yd hold drives only its feedback network: 15.9, 9.4 and 22.0 deg at tt, ss_cold, ff_hot.
+     - serious
+     - 1.48 pF on YD in both phases: 73.8, 72.6 and 73.3 deg.
+     - Configuration 8 of ``bench/stability.sp``.
    * - LR1
      - Whole-circuit runs stopped with "Timestep too small, trouble with node vmid" at random clock edges (tt, cycle
        47, reltol 1e-4).

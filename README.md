@@ -31,7 +31,9 @@ Every analog block is hand-written SPICE on the kit's sg13_lv MOSFETs, cap_cmim 
 `clkgen` makes the two non-overlapping phases, their early versions and the mod-3 rotation in static CMOS; `midboost`
 lifts the gates of the tone DAC's switches at VMID, one booster for each phase; `bias` mirrors the 10 uA reference
 into every OTA and the detector. The summer is a flip-around stage: Cs1 and Cs2 sample y[n] and x[n-1] in p2 and are
-flipped together onto OUT in p1, so no capacitor of the output path is held against VMID.
+flipped together onto OUT in p1, so no capacitor of the output path is held against VMID. YD carries a fixed 1.48 pF
+to VSS, because Ca joins it only in p2, and in p1 the yd hold OTA would otherwise drive little more than its own
+feedback network, with too little phase margin.
 
 ## Results
 
@@ -41,17 +43,18 @@ SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9, 74.7 and 71.3 deg at tt, ss_cold and ff_hot (x2 in p2, the worst OTA loop); yd has 73.8, 72.6 and 73.3 deg in p1 | `signoff sim signoff/notch.toml stability --corner CORNER` | met |
-| supply_current | <= 600 uA | 226.2 uA at tt | `.ci/run` on a clean clone of dd25ac4 | met |
-| startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `.ci/run` on a clean clone of dd25ac4 | met |
-| settling | <= 400 ns | 926.6 ns at -40 C and 978.9 ns at 85 C (yd, counted from the start of p1) | `.ci/run` on a clean clone of dd25ac4 | missed |
-| thd | <= -46 dBc | -87.5, -83.2 and -60.1 dBc at tt, ss_cold and ff_hot (32-sample record) | `.ci/run` on a clean clone of dd25ac4 | met |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch as committed, whole circuit on transistors, hand runs outside CI | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
+| stability | >= 60 deg | 72.9, 74.7 and 71.3 deg at tt, ss_cold and ff_hot (x2 in p2, the worst OTA loop); yd has 73.8, 72.6 and 73.3 deg in p1 | `signoff sim signoff/notch.toml stability --corner CORNER` on 7c85365 | met |
+| supply_current | <= 600 uA | 226.2 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` on 7c85365 | met |
+| startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `signoff sim signoff/notch.toml startup --corner CORNER` on 7c85365 | met |
+| settling | <= 400 ns | 935.8 ns at -40 C and 991.6 ns at 85 C (yd, counted from the start of p1) | `signoff sim signoff/notch.toml settling --corner ss_cold` on 7c85365's netlist | missed |
+| thd | <= -46 dBc | -88.1, -83.1 and -61.6 dBc at tt, ss_cold and ff_hot (32-sample record) | `signoff sim signoff/notch.toml thd --corner CORNER` on 7c85365 | met |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI on the netlist before the YD load | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
-The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs) is +0.301%, +0.077% and
--0.141% at codes 16, 17 and 18, with 56.5, 67.4 and 62.6 dB and an effective summer imbalance of 0.030 to 0.047%. The
-crossing therefore lies at code 17.35, and a search whose decisions are right ends at code 17.
+The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs on the netlist before the
+YD load) is +0.301%, +0.077% and -0.141% at codes 16, 17 and 18, with 56.5, 67.4 and 62.6 dB and an effective summer
+imbalance of 0.030 to 0.047%. The crossing therefore lies at code 17.35, and a search whose decisions are right ends at
+code 17.
 
 The clock generator gives non-overlap gaps of 7.6 and 8.6 ns at tt, 9.0 and 10.2 ns at ss_cold and 6.7 and 7.6 ns at
 ff_hot, at least 1.9 times twice the slowest switch turn-off, with early phases 4.0 to 6.4 ns ahead and every node
@@ -96,12 +99,13 @@ runs on the machine, so CPU seconds can be off by 15 to 30%:
 | static clock generator, reltol 1e-3 | tt, ss_cold | stops | | |
 | ideal phase sources, reltol 1e-3, 10 ns cap | tt | 316 | 1204 | 3.6 |
 
-Whole runs on the netlist as committed, hand runs outside CI with up to eight runs on the machine:
+Whole runs on the netlist before the YD load (which adds no MOSFET), hand runs outside CI with up to eight runs on the
+machine:
 
 | Run | Corner | CPU-min | CPU-s a cycle | Result |
 |---|---|---|---|---|
 | calnotch, 264 cycles, 10 ns cap | tt | 61.8 | 14.0 | code 17, +0.088%, 66.1 dB |
-| calnotch as committed, 264 cycles, 5 ns cap | tt, ss_cold, ff_hot | 71.0, 77.0, 68.8 | 16.1, 17.5, 15.6 | code 17, +0.081%, +0.095%, +0.096% |
+| calnotch with the committed deck, 264 cycles, 5 ns cap | tt, ss_cold, ff_hot | 71.0, 77.0, 68.8 | 16.1, 17.5, 15.6 | code 17, +0.081%, +0.095%, +0.096% |
 | thd, 58 cycles | tt, ss_cold, ff_hot | 14.2, 14.5, 12.4 | 14.6, 15.0, 12.8 | -86.6, -83.2, -60.1 dBc |
 | startup, 36 cycles | tt, ss_cold, ff_hot | 9.6, 10.7, 9.2 | 16.1, 17.9, 15.3 | 16, 14, 13 cycles |
 | supply, 36.5 cycles | tt | 10.2 | 16.7 | 226.2 uA |

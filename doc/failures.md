@@ -372,3 +372,32 @@ the crossing. The deck as committed, with its 5 ns step cap, ended at code 17 at
 | ff_hot | +0.096% | 65.0 dB | 0.061% | 68.8 |
 
 Every vote window of the three runs was unanimous, with no tie.
+
+## yd hold without a load in p1
+
+The yd hold flips the capacitor that holds y[n-2] from the start of p1, but Ca joins YD only in p2. In p1 the OTA
+therefore drove its own feedback network (the 1 pF hold capacitor in series with the summing node), about 50 fF of
+wiring and three off switches, and its unity-gain frequency rose to 91 to 112 MHz, among the folding and mirror poles.
+The stability bench had only the p2 configuration, with Ca on the output, so the row read 71.3 deg or more while the
+p1 loop had 15.9, 9.4 and 22.0 deg at tt, ss_cold and ff_hot (configuration 8 of `bench/stability.sp`, signoff sim,
+schematic). An earlier diagnostic run of the whole core held in p1, with the loop broken at the OTA output, read
+1.7 to 2.2 deg below the bench's method; it was not rerun after the change.
+
+YD now carries a cap_cmim of 1.48 pF to VSS in both phases. A sweep of an ideal capacitor on the two yd configurations
+(a diagnostic deck made from the bench, with 50 fF of wiring on both) gave:
+
+| YD load | p1 at tt, ss_cold, ff_hot | p2 at tt, ss_cold, ff_hot |
+|---|---|---|
+| none | 16.0, 9.5, 22.1 deg | 83.6, 86.7, 81.4 deg |
+| 0.25 pF | 42.2, 34.3, 46.5 deg | 83.6, 86.1, 81.7 deg |
+| 0.5 pF | 56.5, 50.5, 59.0 deg | 83.6, 85.7, 82.0 deg |
+| 1 pF | 68.5, 65.0, 69.7 deg | 83.9, 85.4, 82.8 deg |
+| 1.5 pF | 73.9, 71.4, 74.6 deg | 84.3, 85.3, 83.5 deg |
+
+1 pF would leave 5 deg over the row at ss_cold against the 2 deg by which the loop in place read lower, so 1.5 pF
+was taken. With the cap_cmim the bench gives 73.8, 72.6 and 73.3 deg in p1 and 84.3, 85.4 and 83.3 deg in p2, and the
+worst loop of the row is x2 in p2 again (72.9, 74.7 and 71.3 deg). The load costs yd 9 and 13 ns of settling at
+ss_cold (935.8 ns at -40 C and 991.6 ns at 85 C, counted from the start of p1, against 926.6 and 978.9 ns before),
+and yd's largest overshoot after the p1 flip in the same records fell from 16% and 19% of the step to 8% and 2%.
+Start-up (16, 14 and 13 cycles) and supply (226.2 uA) did not move; thd moved from -87.5, -83.2 and -60.1 dBc to
+-88.1, -83.1 and -61.6 dBc (signoff sim runs, schematic).
