@@ -286,105 +286,17 @@ wrdata stability_loop.dat re_xs_p1 im_xs_p1 re_xs_p2 im_xs_p2 re_x2_p1 im_x2_p1 
 * phase margin at the first unity-gain crossing
 * A margin stays at -1000 when its crossing cannot be found, so a broken run can never pass.
 let worst_pm_deg = 1e3
-let pm_xs_p1 = -1e3
-let mag = mag(t_xs_p1)
-let phase = 180/pi*cph(t_xs_p1)
-meas ac fc_xs_p1 when mag=1 fall=1
-meas ac ph_xs_p1 find phase at=fc_xs_p1
-let pm_xs_p1 = ph_xs_p1 + 180 - 360*floor((ph_xs_p1 + 360)/360)
-print pm_xs_p1
-if pm_xs_p1 < worst_pm_deg
-  let worst_pm_deg = pm_xs_p1
-end
-let pm_xs_p2 = -1e3
-let mag = mag(t_xs_p2)
-let phase = 180/pi*cph(t_xs_p2)
-meas ac fc_xs_p2 when mag=1 fall=1
-meas ac ph_xs_p2 find phase at=fc_xs_p2
-let pm_xs_p2 = ph_xs_p2 + 180 - 360*floor((ph_xs_p2 + 360)/360)
-print pm_xs_p2
-if pm_xs_p2 < worst_pm_deg
-  let worst_pm_deg = pm_xs_p2
-end
-let pm_x2_p1 = -1e3
-let mag = mag(t_x2_p1)
-let phase = 180/pi*cph(t_x2_p1)
-meas ac fc_x2_p1 when mag=1 fall=1
-meas ac ph_x2_p1 find phase at=fc_x2_p1
-let pm_x2_p1 = ph_x2_p1 + 180 - 360*floor((ph_x2_p1 + 360)/360)
-print pm_x2_p1
-if pm_x2_p1 < worst_pm_deg
-  let worst_pm_deg = pm_x2_p1
-end
-let pm_x2_p2 = -1e3
-let mag = mag(t_x2_p2)
-let phase = 180/pi*cph(t_x2_p2)
-meas ac fc_x2_p2 when mag=1 fall=1
-meas ac ph_x2_p2 find phase at=fc_x2_p2
-let pm_x2_p2 = ph_x2_p2 + 180 - 360*floor((ph_x2_p2 + 360)/360)
-print pm_x2_p2
-if pm_x2_p2 < worst_pm_deg
-  let worst_pm_deg = pm_x2_p2
-end
-let pm_core_p1 = -1e3
-let mag = mag(t_core_p1)
-let phase = 180/pi*cph(t_core_p1)
-meas ac fc_core_p1 when mag=1 fall=1
-meas ac ph_core_p1 find phase at=fc_core_p1
-let pm_core_p1 = ph_core_p1 + 180 - 360*floor((ph_core_p1 + 360)/360)
-print pm_core_p1
-if pm_core_p1 < worst_pm_deg
-  let worst_pm_deg = pm_core_p1
-end
-let pm_core_p2 = -1e3
-let mag = mag(t_core_p2)
-let phase = 180/pi*cph(t_core_p2)
-meas ac fc_core_p2 when mag=1 fall=1
-meas ac ph_core_p2 find phase at=fc_core_p2
-let pm_core_p2 = ph_core_p2 + 180 - 360*floor((ph_core_p2 + 360)/360)
-print pm_core_p2
-if pm_core_p2 < worst_pm_deg
-  let worst_pm_deg = pm_core_p2
-end
-let pm_yd_p1 = -1e3
-let mag = mag(t_yd_p1)
-let phase = 180/pi*cph(t_yd_p1)
-meas ac fc_yd_p1 when mag=1 fall=1
-meas ac ph_yd_p1 find phase at=fc_yd_p1
-let pm_yd_p1 = ph_yd_p1 + 180 - 360*floor((ph_yd_p1 + 360)/360)
-print pm_yd_p1
-if pm_yd_p1 < worst_pm_deg
-  let worst_pm_deg = pm_yd_p1
-end
-let pm_yd_p2 = -1e3
-let mag = mag(t_yd_p2)
-let phase = 180/pi*cph(t_yd_p2)
-meas ac fc_yd_p2 when mag=1 fall=1
-meas ac ph_yd_p2 find phase at=fc_yd_p2
-let pm_yd_p2 = ph_yd_p2 + 180 - 360*floor((ph_yd_p2 + 360)/360)
-print pm_yd_p2
-if pm_yd_p2 < worst_pm_deg
-  let worst_pm_deg = pm_yd_p2
-end
-let pm_sum_p1 = -1e3
-let mag = mag(t_sum_p1)
-let phase = 180/pi*cph(t_sum_p1)
-meas ac fc_sum_p1 when mag=1 fall=1
-meas ac ph_sum_p1 find phase at=fc_sum_p1
-let pm_sum_p1 = ph_sum_p1 + 180 - 360*floor((ph_sum_p1 + 360)/360)
-print pm_sum_p1
-if pm_sum_p1 < worst_pm_deg
-  let worst_pm_deg = pm_sum_p1
-end
-let pm_sum_p2 = -1e3
-let mag = mag(t_sum_p2)
-let phase = 180/pi*cph(t_sum_p2)
-meas ac fc_sum_p2 when mag=1 fall=1
-meas ac ph_sum_p2 find phase at=fc_sum_p2
-let pm_sum_p2 = ph_sum_p2 + 180 - 360*floor((ph_sum_p2 + 360)/360)
-print pm_sum_p2
-if pm_sum_p2 < worst_pm_deg
-  let worst_pm_deg = pm_sum_p2
+foreach loop xs_p1 xs_p2 x2_p1 x2_p2 core_p1 core_p2 yd_p1 yd_p2 sum_p1 sum_p2
+  let pm_$loop = -1e3
+  let mag = mag(t_$loop)
+  let phase = 180/pi*cph(t_$loop)
+  meas ac fc_$loop when mag=1 fall=1
+  meas ac ph_$loop find phase at=fc_$loop
+  let pm_$loop = ph_$loop + 180 - 360*floor((ph_$loop + 360)/360)
+  print pm_$loop
+  if pm_$loop < worst_pm_deg
+    let worst_pm_deg = pm_$loop
+  end
 end
 print worst_pm_deg
 .endc
