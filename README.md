@@ -43,12 +43,12 @@ SIGNOFF PASS is signed off.
 
 | Row (specification) | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| stability | >= 60 deg | 72.9, 74.7 and 71.3 deg at tt, ss_cold and ff_hot (x2 in p2, the worst OTA loop); yd has 73.8, 72.6 and 73.3 deg in p1 | `signoff sim signoff/notch.toml stability --corner CORNER` on 7c85365 | met |
+| stability | >= 60 deg | 72.9, 72.6 and 71.3 deg at tt, ss_cold and ff_hot (the worst OTA loop: x2 in p2 at tt and ff_hot, yd in p1 at ss_cold) | `signoff sim signoff/notch.toml stability --corner CORNER` on 7c85365 | met |
 | supply_current | <= 600 uA | 226.2 uA at tt | `signoff sim signoff/notch.toml supply --corner tt` on 7c85365 | met |
 | startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `signoff sim signoff/notch.toml startup --corner CORNER` on 7c85365 | met |
 | settling | <= 400 ns | 935.8 ns at -40 C and 991.6 ns at 85 C (yd, counted from the start of p1) | `signoff sim signoff/notch.toml settling --corner ss_cold` on 7c85365's netlist | missed |
 | thd | <= -46 dBc | -88.1, -83.1 and -61.6 dBc at tt, ss_cold and ff_hot (32-sample record) | `signoff sim signoff/notch.toml thd --corner CORNER` on 7c85365 | met |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | code 17 at tt, ss_cold and ff_hot, with the notch +0.081%, +0.095% and +0.096% (256.21 to 256.25 kHz), 66.4, 65.9 and 65.0 dB, an effective imbalance of 0.051, 0.037 and 0.061%, CAL_DONE after 192 cycles and no tied vote window (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI on the netlist before the YD load | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | at tt code 17, notch +0.079% (256.20 kHz), 66.9 dB, effective imbalance 0.045%, CAL_DONE after 192 cycles, no tied vote window; before the YD load, code 17 at ss_cold and ff_hot with +0.095% and +0.096%, 65.9 and 65.0 dB (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI (`bench/run.sh calnotch tt` on 7c85365; ss_cold and ff_hot on the netlist before the YD load) | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
 The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs on the netlist before the
@@ -106,6 +106,10 @@ machine:
 |---|---|---|---|---|
 | calnotch, 264 cycles, 10 ns cap | tt | 61.8 | 14.0 | code 17, +0.088%, 66.1 dB |
 | calnotch with the committed deck, 264 cycles, 5 ns cap | tt, ss_cold, ff_hot | 71.0, 77.0, 68.8 | 16.1, 17.5, 15.6 | code 17, +0.081%, +0.095%, +0.096% |
+
+The same calnotch deck on 7c85365, with the YD load, took 99.3 CPU-min at tt (22.6 CPU-s a cycle) for code 17,
++0.079% and 66.9 dB. A CI run shared the machine for about a third of it, so its cost was not compared with the run
+above on a quiet machine.
 | thd, 58 cycles | tt, ss_cold, ff_hot | 14.2, 14.5, 12.4 | 14.6, 15.0, 12.8 | -86.6, -83.2, -60.1 dBc |
 | startup, 36 cycles | tt, ss_cold, ff_hot | 9.6, 10.7, 9.2 | 16.1, 17.9, 15.3 | 16, 14, 13 cycles |
 | supply, 36.5 cycles | tt | 10.2 | 16.7 | 226.2 uA |

@@ -395,9 +395,13 @@ YD now carries a cap_cmim of 1.48 pF to VSS in both phases. A sweep of an ideal 
 | 1.5 pF | 73.9, 71.4, 74.6 deg | 84.3, 85.3, 83.5 deg |
 
 1 pF would leave 5 deg over the row at ss_cold against the 2 deg by which the loop in place read lower, so 1.5 pF
-was taken. With the cap_cmim the bench gives 73.8, 72.6 and 73.3 deg in p1 and 84.3, 85.4 and 83.3 deg in p2, and the
-worst loop of the row is x2 in p2 again (72.9, 74.7 and 71.3 deg). The load costs yd 9 and 13 ns of settling at
+was taken. With the cap_cmim the bench gives 73.8, 72.6 and 73.3 deg in p1 and 84.3, 85.4 and 83.3 deg in p2, so the
+row reads 72.9, 72.6 and 71.3 deg, set by x2 in p2 at tt and ff_hot and by yd in p1 at ss_cold. The load costs yd 9 and 13 ns of settling at
 ss_cold (935.8 ns at -40 C and 991.6 ns at 85 C, counted from the start of p1, against 926.6 and 978.9 ns before),
 and yd's largest overshoot after the p1 flip in the same records fell from 16% and 19% of the step to 8% and 2%.
 Start-up (16, 14 and 13 cycles) and supply (226.2 uA) did not move; thd moved from -87.5, -83.2 and -60.1 dBc to
 -88.1, -83.1 and -61.6 dBc (signoff sim runs, schematic).
+
+A whole calnotch run at tt with the load (`bench/run.sh calnotch tt` on 7c85365, no mismatch) ended at code 17 with the
+notch +0.079%, 66.9 dB and an effective imbalance of 0.045%, CAL_DONE after 192 cycles and every vote window unanimous,
+against code 17, +0.081% and 66.4 dB before the load.
