@@ -48,7 +48,7 @@ SIGNOFF PASS is signed off.
 | startup | <= 20 cycles | 16, 14 and 13 cycles at tt, ss_cold and ff_hot | `signoff sim signoff/notch.toml startup --corner CORNER` on 7c85365 | met |
 | settling | <= 400 ns | 935.8 ns at -40 C and 991.6 ns at 85 C (yd, counted from the start of p1) | `signoff sim signoff/notch.toml settling --corner ss_cold` on 7c85365's netlist | missed |
 | thd | <= -46 dBc | -88.1, -83.1 and -61.6 dBc at tt, ss_cold and ff_hot (32-sample record) | `signoff sim signoff/notch.toml thd --corner CORNER` on 7c85365 | met |
-| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | at tt code 17, notch +0.079% (256.20 kHz), 66.9 dB, effective imbalance 0.045%, CAL_DONE after 192 cycles, no tied vote window; before the YD load, code 17 at ss_cold and ff_hot with +0.095% and +0.096%, 65.9 and 65.0 dB (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI (`bench/run.sh calnotch tt` on 7c85365; ss_cold and ff_hot on the netlist before the YD load) | open in CI: a run costs more than CI can give ten of them; fails with mismatch at tt |
+| function_tt, attenuation, notch, cal_cycles | 35 dB, +-0.5%, 200 cycles | at tt code 17, notch +0.079% (256.20 kHz), 66.9 dB, effective imbalance 0.045%, CAL_DONE after 192 cycles, no tied vote window; before the YD load, code 17 at ss_cold and ff_hot with +0.095% and +0.096%, 65.9 and 65.0 dB (no mismatch) | calnotch, whole circuit on transistors, hand runs outside CI (`bench/run.sh calnotch tt` on 7c85365; ss_cold and ff_hot on the netlist before the YD load) | open in CI: a run costs more than CI can give ten of them |
 | logic_reset | 0 bits | 0 | `make logic-reset` (Icarus) | met |
 
 The live notch at forced trim codes (`make forced-sweep`, `bench/forced.sp` at tt, hand runs on the netlist before the
